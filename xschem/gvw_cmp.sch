@@ -126,22 +126,3 @@ T {off-state pull-down, twice the leakage of MT} 1360 360 0 0 0.2 0.2 {}
 T {Without bias current M7 copies only the tail leakage, a quarter of what M10 sinks,
 so OUT reads low. Under bias M7 carries tens of nA and M10 adds no input offset.} 1160 420 0 0 0.2 0.2 {}
 
-T {WIRE LOADS} 1560 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l49 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 1600 30 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 0 {name=l51 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1700 30 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l53 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1800 30 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1600 170 0 0 {name=l55 sig_type=std_logic lab=stage2}
-C {lab_pin.sym} 1600 230 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 200 0 0 {name=C5 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1700 170 0 0 {name=l57 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1700 230 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 200 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 170 0 0 {name=l59 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1800 230 0 0 {name=l60 sig_type=std_logic lab=VSS}

@@ -119,10 +119,10 @@ C {gvw_hbt_array.sym} 200 260 0 0 {name=xq}
 C {lab_pin.sym} 120 230 0 1 {name=l59 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 120 260 0 1 {name=l60 sig_type=std_logic lab=VQ8}
 C {lab_pin.sym} 120 290 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 200 480 0 0 {name=R1A w=1e-6 l=162.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 480 0 0 {name=R1A w=1e-6 l=156.46e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 450 0 0 {name=l62 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 200 510 0 0 {name=l63 sig_type=std_logic lab=r1_1}
-C {sg13g2_pr/rhigh.sym} 460 480 0 0 {name=R1B w=1e-6 l=162.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 460 480 0 0 {name=R1B w=1e-6 l=156.46e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 450 0 0 {name=l64 sig_type=std_logic lab=r1_1}
 C {lab_pin.sym} 460 510 0 0 {name=l65 sig_type=std_logic lab=VQ8}
 C {sg13g2_pr/rhigh.sym} 200 700 0 0 {name=R2A0 w=1e-6 l=162.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 720 2270 0 0 {name=l159 sig_type=std_logic lab=r3_10}
 C {sg13g2_pr/rhigh.sym} 980 2240 0 0 {name=R3P3 w=1e-6 l=162.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 2210 0 0 {name=l160 sig_type=std_logic lab=r3_10}
 C {lab_pin.sym} 980 2270 0 0 {name=l161 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 2460 0 0 {name=CVA model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2460 0 0 {name=CVA model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 2430 0 0 {name=l162 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 200 2490 0 0 {name=l163 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 460 2460 0 0 {name=CREF model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
@@ -301,13 +301,13 @@ T {0.5 I, start-up sense} 750 -20 0 0 0.2 0.2 {}
 T {0.1 I, timer ramp} 1010 -20 0 0 0.2 0.2 {}
 T {VG follows VDD steps} 1530 -20 0 0 0.2 0.2 {}
 T {BIPOLAR ARRAY} 160 220 0 0 0.3 0.3 {}
-T {Q1 16 units, Q8 128 units} 230 180 0 0 0.2 0.2 {}
+T {Q1 32 units, Q8 256 units, 3.5 nA a Q8 unit} 230 180 0 0 0.2 0.2 {}
 T {RESISTORS, ONE 240k UNIT} 160 440 0 0 0.3 0.3 {}
-T {R1 2 units, G = 9} 230 420 0 0 0.2 0.2 {}
+T {R1 two 156.46 um pieces, G = 9.33 for the halved unit current} 230 420 0 0 0.2 0.2 {}
 T {18 units, zero TC} 230 640 0 0 0.2 0.2 {}
 T {18 units, zero TC} 230 1300 0 0 0.2 0.2 {}
 T {8.75 units, VREF 0.50 V} 230 1960 0 0 0.2 0.2 {}
 T {one unit parallel three} 230 2180 0 0 0.2 0.2 {}
-T {lead zero in the loop} 230 2400 0 0 0.2 0.2 {}
+T {0.94 pF, slows VA against the 256-unit VQ8 node} 230 2400 0 0 0.2 0.2 {}
 T {1 pF, holds VREF in a fall} 490 2400 0 0 0.2 0.2 {}
 T {WIRE LOADS} 160 2440 0 0 0.3 0.3 {}
