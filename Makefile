@@ -8,9 +8,14 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 CONFIG := signoff/galvoltwatch.toml
 PYTHON ?= python3
 
-.PHONY: all netlist test budget cycle blocks plots signoff lock clean
+LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/gvw_*.py))
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export KLAYOUT_PATH
 
-all: netlist
+.PHONY: all netlist gds rules pictures crossings split test budget cycle blocks plots signoff lock clean
+
+all: netlist gds
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -24,6 +29,23 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# LAYOUTS
+# Each script draws its block from the kit's PCells and writes the GDS named by
+# the variable output.
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/common.py
+	@mkdir -p build/gds
+	@rm -f $@
+	klayout -zz -r layout/$*.py -rd output=$(CURDIR)/$@
+	@test -s $@ || { echo "klayout wrote no layout for $*"; exit 1; }
+
+rules: $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
+
+pictures: $(GDS)
+	$(PYTHON) doc/plot_layout.py $(GDS)
 
 # CHECKS
 test:
@@ -40,6 +62,21 @@ cycle: netlist
 BLOCK_BENCHES := cmp_trip cmp_delay divider_taps timer_delay rst_powerup
 blocks: netlist
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt,slow,fast --samples 0 --out build/blocks
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# and the reference, OTA and comparator at 0.95 V at each. Not part of CI.
+CROSSINGS := slow_hot,fast_low,fast_wcs,slow_bcs
+crossings: netlist gds
+	signoff sim crossings/galvoltwatch.toml refloop startup cmp_trip divider_taps timer_delay rst_powerup \
+	  --corner $(CROSSINGS) -j 8 --out build/crossings/supply
+	signoff sim crossings/galvoltwatch.toml refloop cmp_trip --corner $(CROSSINGS) --at vdd=0.95 \
+	  -j 8 --out build/crossings/low
+
+# The reference's threshold spread split by device group, 200 samples a group.
+split: netlist
+	for corner in tt slow fast; do \
+	  $(PYTHON) model/mismatch_split.py --corner $$corner --samples 200 --jobs 8 --out build/split; \
+	done
 
 # The datasheet's waveform plot, from the cycle bench at the typical corner.
 plots: netlist

@@ -97,7 +97,8 @@ and its rule is kept in signoff/pending).
      - 1 pF on VREF, VG decoupled to VDD, OTA tail at 1.25 I.
      - brownout bench at every corner, VREF's excursion printed
      - open: assert time 1.15 to 1.22 us (met), but VREF moves 8.3 (slow) to
-       13.5 mV (fast) against the 5 mV of the brown-out budget (galvoltwatch architecture, Budgets)
+       13.5 mV (fast) against the 5 mV of the brown-out budget (galvoltwatch budgets,
+       Brown-out response)
    * - R10
      - Connecting the 2 pF test bus to VREF during a comparator step disturbs it,
        so a good part fails the test.

@@ -42,19 +42,19 @@ class Design:
     """Operating point and device sizes; lengths and widths in um, currents in uA."""
 
     vref: float = 0.500
-    vbe1: float = 0.534
+    vbe1: float = 0.516                          # 3.5 nA a Q8 unit
     dvbe_mv: float = 54.8
-    gain_g: float = 9.0
+    gain_g: float = 9.33
     k4: float = 0.47844
-    q1_units: int = 16
-    q8_units: int = 128
+    q1_units: int = 32
+    q8_units: int = 256
     q1_share: float = 0.48                       # share of a branch's current in Q1
     ota_pair: tuple = (3.5, 40.0)                # MN1: four 3.5/10 in series
     ota_load: tuple = (4.0, 20.0)                # MP1: two 4/10 in series
     ota_load_gm_ratio: float = 0.45              # gm of the load over gm of the pair
     mirror: tuple = (54.0, 10.0)                 # M1, M2 and M3, each three 18/10
     mirror_gm_id: float = 15.0                   # 1/V
-    r1: tuple = (1.0, 324.5)                     # two 162.25 um units
+    r1: tuple = (1.0, 312.92)                    # two 156.46 um pieces
     r2: tuple = (1.0, 2920.5)                    # R2A and R2B, each 18 units
     r3: tuple = (1.0, 1947.0)                    # twelve units drawn, 8.75 in value
     cmp_pair: tuple = (6.0, 4.0)

@@ -24,9 +24,13 @@ def test_hbt_bank_averages_units():
     assert budget.hbt_bank_sigma(128) == pytest.approx(0.1 / math.sqrt(128))
 
 
+# The plan's first cut: 16 and 128 units at 7 nA, G = 9.0.
+PLAN = dict(q1_units=16, q8_units=128, gain_g=9.0, vbe1=0.534, r1=(1.0, 324.5))
+
+
 # GAINS TO THE THRESHOLD
 def test_gains_of_the_plan():
-    design = budget.Design()
+    design = budget.Design(**PLAN)
     assert design.vbg == pytest.approx(1.0272, abs=1e-4)
     assert design.gain_ota == pytest.approx(10.17, abs=0.02)
     assert design.gain_dvbe == pytest.approx(9.16, abs=0.02)
@@ -34,21 +38,21 @@ def test_gains_of_the_plan():
 
 
 def test_hbt_contribution_known_answer():
-    rows = dict((name, sigma) for name, _, sigma in budget.contributions(budget.Design()))
-    expected = 25.85 * math.hypot(10 * 0.025, 9 * 0.1 / math.sqrt(128)) * budget.Design().gain_vbg
+    rows = dict((name, sigma) for name, _, sigma in budget.contributions(budget.Design(**PLAN)))
+    expected = 25.85 * math.hypot(10 * 0.025, 9 * 0.1 / math.sqrt(128)) * budget.Design(**PLAN).gain_vbg
     assert rows["npn13G2 area"] == pytest.approx(expected)
     assert rows["npn13G2 area"] == pytest.approx(6.90, abs=0.02)
 
 
 def test_more_units_halve_the_hbt_term():
-    base = dict((n, s) for n, _, s in budget.contributions(budget.Design()))
-    quad = dict((n, s) for n, _, s in budget.contributions(budget.Design(q1_units=64, q8_units=512)))
+    base = dict((n, s) for n, _, s in budget.contributions(budget.Design(**PLAN)))
+    quad = dict((n, s) for n, _, s in budget.contributions(budget.Design(**dict(PLAN, q1_units=64, q8_units=512))))
     assert quad["npn13G2 area"] == pytest.approx(base["npn13G2 area"] / 2)
 
 
 def test_ota_offset_reaches_threshold_ten_times():
-    rows = dict((n, s) for n, _, s in budget.contributions(budget.Design(ota_pair=(1.0, 1.0))))
-    assert rows["OTA pair"] == pytest.approx(math.sqrt(2) * 3.9 * budget.Design().gain_ota)
+    rows = dict((n, s) for n, _, s in budget.contributions(budget.Design(**PLAN, ota_pair=(1.0, 1.0))))
+    assert rows["OTA pair"] == pytest.approx(math.sqrt(2) * 3.9 * budget.Design(**PLAN).gain_ota)
 
 
 # TOTAL AND WORST
@@ -63,8 +67,15 @@ def test_largest_in_both_orders():
 
 
 def test_plan_total_within_the_window():
-    sigma = budget.total(budget.contributions(budget.Design()))
+    sigma = budget.total(budget.contributions(budget.Design(**PLAN)))
     assert 8.0 < sigma < 10.6
+
+
+def test_drawn_array_halves_the_hbt_term_of_the_plan():
+    drawn = dict((n, s) for n, _, s in budget.contributions(budget.Design()))
+    plan = dict((n, s) for n, _, s in budget.contributions(budget.Design(**PLAN)))
+    assert drawn["npn13G2 area"] < 0.75 * plan["npn13G2 area"]
+    assert budget.Design().vbg == pytest.approx(budget.Design(**PLAN).vbg, abs=1e-3)
 
 
 # GARBLED INPUT

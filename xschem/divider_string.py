@@ -6,7 +6,7 @@ from pathlib import Path
 VREF = 0.500          # V, the reference the taps are set for
 FALL_CODE4 = 1.045    # V, falling threshold at trim code 4
 TRIM_STEP = 0.014     # V a code
-HYSTERESIS = 0.028    # V at code 4
+HYSTERESIS = 0.023    # V at code 4, from R_HYS alone
 TEST_LOW = 1.55       # V, TLO trips here, well above the 1.40 V it must pass
 TEST_HIGH = 0.88      # V, THI trips here, well below the 0.97 V it must pass
 

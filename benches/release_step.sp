@@ -1,0 +1,24 @@
+galvoltwatch release delay after a supply step from 0 V
+.include spice/galvoltwatch.spice
+.include benches/dut.spice
+
+* SUPPLY
+* 0 V to the corner's supply in 1 us. The supply passes every rising threshold
+* the specification allows within 20 ns of 1.075 V, so that crossing starts the
+* count, and the reference's start-up is part of the delay.
+vsupply supply 0 pwl(0 0 1u {vdd} 80u {vdd})
+rsupply supply vdd 10
+
+.control
+save v(vdd) v(rst_n) v(xdut.ref_ok)
+tran 20n 80u
+let half = 0.5*v(vdd)
+meas tran t_cross when v(vdd)=1.075 rise=1
+meas tran t_ref_ok when v(xdut.ref_ok)=half rise=1
+meas tran t_release when v(rst_n)=half rise=1 from=$&t_cross
+let delay = (t_release - t_cross)*1e6
+let ref_ok_us = (t_ref_ok - t_cross)*1e6
+echo "delay_us = $&delay"
+echo "ref_ok_us = $&ref_ok_us"
+.endc
+.end

@@ -1,0 +1,36 @@
+galvoltwatch hysteresis at a trim code
+.include spice/galvoltwatch.spice
+.param code = 4
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4)}
+.param fall = {1.045 + 0.014*(code - 4)}
+
+* DEVICE UNDER TEST
+xdut vdd 0 rst_n trim0 trim1 trim2 galvoltwatch
+etrim0 trim0 0 vdd 0 {bit0}
+etrim1 trim1 0 vdd 0 {bit1}
+etrim2 trim2 0 vdd 0 {bit2}
+xload rst_load rst_n vdd 0 sg13g2_buf_1
+cwire rst_n 0 20f
+
+* SUPPLY
+* Settled at the corner's supply, then 2 mV/us from 30 mV above the code's
+* nominal falling threshold to 30 mV below it, and back up to 70 mV above it.
+vsupply supply 0 pwl(0 0 5u {vdd} 27u {vdd} 30u {fall + 0.03} 60u {fall - 0.03} 63u {fall - 0.02}
++ 108u {fall + 0.07} 110u {vdd})
+rsupply supply vdd 10
+
+.control
+save v(vdd) v(xdut.cmp_ok)
+tran 100n 110u
+let cmp_half = 0.5*v(vdd)
+meas tran t_fall when v(xdut.cmp_ok)=cmp_half fall=1 from=30u
+meas tran t_rise when v(xdut.cmp_ok)=cmp_half rise=1 from=63u
+meas tran vth_fall find v(vdd) at=$&t_fall
+meas tran vth_rise find v(vdd) at=$&t_rise
+let hyst = 1000*(vth_rise - vth_fall)
+echo "vth_fall_v = $&vth_fall"
+echo "hyst_mv = $&hyst"
+.endc
+.end
