@@ -200,12 +200,6 @@ C {lab_pin.sym} 1260 890 0 0 {name=l105 sig_type=std_logic lab=stail}
 C {lab_pin.sym} 1220 920 0 1 {name=l106 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1260 950 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 920 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 1140 0 0 {name=CWTAIL model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 1110 0 0 {name=l109 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 200 1170 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 460 1140 0 0 {name=CWMIR model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 460 1110 0 0 {name=l111 sig_type=std_logic lab=lgate}
-C {lab_pin.sym} 460 1170 0 0 {name=l112 sig_type=std_logic lab=VSS}
 T {INPUT PAIR} 160 -440 0 0 0.3 0.3 {}
 T {3.5/40 in four, 140 um2, VGS high enough for 0.95 V} 230 -460 0 0 0.2 0.2 {}
 T {matches MN1} 230 -240 0 0 0.2 0.2 {}

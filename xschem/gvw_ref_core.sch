@@ -269,27 +269,12 @@ C {lab_pin.sym} 720 2270 0 0 {name=l159 sig_type=std_logic lab=r3_10}
 C {sg13g2_pr/rhigh.sym} 980 2240 0 0 {name=R3P3 w=1e-6 l=162.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 2210 0 0 {name=l160 sig_type=std_logic lab=r3_10}
 C {lab_pin.sym} 980 2270 0 0 {name=l161 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 2460 0 0 {name=CVA model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2460 0 0 {name=CVA model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 2430 0 0 {name=l162 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 200 2490 0 0 {name=l163 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 460 2460 0 0 {name=CREF model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 2430 0 0 {name=l164 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 460 2490 0 0 {name=l165 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 2460 0 0 {name=CWVG model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 720 2430 0 0 {name=l166 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 720 2490 0 0 {name=l167 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 980 2460 0 0 {name=CWVA model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 980 2430 0 0 {name=l168 sig_type=std_logic lab=VA}
-C {lab_pin.sym} 980 2490 0 0 {name=l169 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1240 2460 0 0 {name=CWVB model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1240 2430 0 0 {name=l170 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 1240 2490 0 0 {name=l171 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 2460 0 0 {name=CWQ8 model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 1500 2430 0 0 {name=l172 sig_type=std_logic lab=VQ8}
-C {lab_pin.sym} 1500 2490 0 0 {name=l173 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1760 2460 0 0 {name=CWREF model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1760 2430 0 0 {name=l174 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1760 2490 0 0 {name=l175 sig_type=std_logic lab=VSS}
 T {CORE MIRROR} 160 -440 0 0 0.3 0.3 {}
 T {gm/Id 15, 0.2% copy} 230 -460 0 0 0.2 0.2 {}
 T {matches M1} 1010 -460 0 0 0.2 0.2 {}
@@ -308,6 +293,6 @@ T {18 units, zero TC} 230 640 0 0 0.2 0.2 {}
 T {18 units, zero TC} 230 1300 0 0 0.2 0.2 {}
 T {8.75 units, VREF 0.50 V} 230 1960 0 0 0.2 0.2 {}
 T {one unit parallel three} 230 2180 0 0 0.2 0.2 {}
-T {0.94 pF, slows VA against the 256-unit VQ8 node} 230 2400 0 0 0.2 0.2 {}
+T {1.0 pF, slows VA against the 256-unit VQ8 node} 230 2400 0 0 0.2 0.2 {}
 T {1 pF, holds VREF in a fall} 490 2400 0 0 0.2 0.2 {}
 T {WIRE LOADS} 160 2440 0 0 0.3 0.3 {}
