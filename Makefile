@@ -69,7 +69,7 @@ CROSSINGS := slow_hot,fast_low,fast_wcs,slow_bcs
 crossings: netlist gds
 	signoff sim crossings/galvoltwatch.toml refloop startup cmp_trip divider_taps timer_delay rst_powerup \
 	  --corner $(CROSSINGS) -j 8 --out build/crossings/supply
-	signoff sim crossings/galvoltwatch.toml refloop cmp_trip --corner $(CROSSINGS) --at vdd=0.95 \
+	signoff sim crossings/galvoltwatch.toml refloop cmp_trip headroom --corner $(CROSSINGS) --at vdd=0.95 \
 	  -j 8 --out build/crossings/low
 
 # The reference's threshold spread split by device group, 200 samples a group.

@@ -22,6 +22,10 @@ all files under the bare names, one "name = number" a line:
   wide_space_tm2 = 0
   rule_violations = 0     (the sum of the lines above)
 
+With --netlist, the layouts are those of the subcircuits in that netlist that
+have a GDS of their name in --gds-dir (build/gds), so that a bench measures the
+blocks its circuit is simulated from. A netlist with no such subcircuit fails.
+
 LU.b counts N+ areas (merged polygons) with any part beyond reach of a tie.
 The spacing rules count violation markers, each the merged area between two
 offending edges. The exit status is 0 when every file was measured, whatever
@@ -127,15 +131,37 @@ def measure(path):
     return top.name, counts
 
 
+def drawn_cells(netlist, gds_dir):
+    """The GDS files of the netlist's subcircuits that have one in gds_dir."""
+    try:
+        text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{netlist}: cannot read the netlist ({error})")
+    names = [line.split()[1] for line in text.splitlines()
+             if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"]
+    if not names:
+        raise InputError(f"{netlist}: no .subckt in the netlist")
+    paths = [Path(gds_dir, f"{name}.gds") for name in dict.fromkeys(names)]
+    paths = [path for path in paths if path.is_file()]
+    if not paths:
+        raise InputError(f"{netlist}: none of its subcircuits has a layout in {gds_dir}")
+    return [str(path) for path in paths]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="rules.py", description=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("gds", nargs="+", help="layouts to check, for example build/gds/gvw_cmp.gds")
+    parser.add_argument("gds", nargs="*", help="layouts to check, for example build/gds/gvw_cmp.gds")
+    parser.add_argument("--netlist", help="check the layouts of this netlist's subcircuits")
+    parser.add_argument("--gds-dir", default="build/gds", help="where --netlist's layouts are")
     args = parser.parse_args(argv)
+    if not args.gds and not args.netlist:
+        parser.error("give layouts or --netlist")
 
     results = []
     try:
-        for path in args.gds:
+        paths = list(args.gds) + (drawn_cells(args.netlist, args.gds_dir) if args.netlist else [])
+        for path in paths:
             cell, counts = measure(path)
             if any(cell == seen for seen, _ in results):
                 raise InputError(f"{path}: top cell {cell} was already given")

@@ -116,7 +116,7 @@ def header(corner, seed):
             ("cornerCAP.lib", settings["cap"]), ("cornerHBT.lib", settings["hbt"])]
     models = os.path.expandvars(MODELS)
     lines = [f".lib {models}/{name} {section}_mismatch" for name, section in libs]
-    lines += [f".option seed={seed} method=gear reltol=1e-5 trtol=1", f".temp {settings['temp']}"]
+    lines += [f".option seed={seed} method=gear reltol=1e-5 trtol=1 gmin=1e-13 rshunt=1e13", f".temp {settings['temp']}"]
     return "\n".join(lines)
 
 

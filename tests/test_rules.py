@@ -292,3 +292,53 @@ def test_bad_file_among_good_prints_nothing(tmp_path):
 def test_same_cell_twice_fails(tmp_path):
     good = write(tmp_path / "good.gds", [])
     assert run(good, good).returncode != 0
+
+
+# LAYOUTS FROM A NETLIST
+NETLIST = """* extracted cells
+.subckt gvw_a VDD VSS
+.ends
+.SUBCKT gvw_b VDD VSS
+.ends
+.subckt gvw_c VDD VSS
+.ends
+"""
+
+
+def test_netlist_picks_the_cells_with_a_layout(tmp_path):
+    write(tmp_path / "gvw_a.gds", [], cell="gvw_a")
+    write(tmp_path / "gvw_b.gds", [], cell="gvw_b")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--netlist", str(netlist), "--gds-dir", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "gvw_a_rule_violations = 0" in result.stdout
+    assert "gvw_b_rule_violations = 0" in result.stdout
+    assert "gvw_c" not in result.stdout
+
+
+def test_netlist_cells_in_file_order(tmp_path):
+    for name in ("gvw_a", "gvw_b"):
+        write(tmp_path / f"{name}.gds", [], cell=name)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    assert rules.drawn_cells(netlist, tmp_path) == [str(tmp_path / "gvw_a.gds"), str(tmp_path / "gvw_b.gds")]
+    netlist.write_text(".subckt gvw_b X\n.ends\n.subckt gvw_a X\n.ends\n")
+    assert rules.drawn_cells(netlist, tmp_path) == [str(tmp_path / "gvw_b.gds"), str(tmp_path / "gvw_a.gds")]
+
+
+@pytest.mark.parametrize("text", ["", "* no cells here\nR1 a b 1k\n", ".subckt\n", ".subckt gvw_x A\n.ends\n"])
+def test_netlist_without_drawn_cells_fails(tmp_path, text):
+    write(tmp_path / "gvw_a.gds", [], cell="gvw_a")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--netlist", str(netlist), "--gds-dir", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 2 and result.stdout == ""
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "--netlist", str(tmp_path / "none.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode == 2 and result.stdout == ""

@@ -1,15 +1,15 @@
 # Offset budget of the falling threshold
 
-The falling threshold is VREF divided by the code-4 tap ratio k4 = 0.47844, so every offset in the reference and the comparator reaches it through a known gain. We split each pair and mirror into its deterministic part, which is the same on every die and moves with process and temperature, and its statistical part, which is sized by Pelgrom's area law from the kit's mismatch coefficients. The specification's window is 1.00 to 1.09 V around 1.045 V. We keep 10 mV of it for process and temperature and 35 mV for mismatch at 3.3 sigma, so the threshold sigma must stay under 10.6 mV.
+The falling threshold is VREF divided by the code-4 tap ratio k4 = 0.47844, so every offset in the reference and the comparator reaches it through a known gain. We split each pair and mirror into its deterministic part, which is the same on every die and moves with process and temperature, and its statistical part, which is sized by Pelgrom's area law from the kit's mismatch coefficients. The specification's window is 1.00 to 1.09 V around 1.045 V. We keep 10 mV of it for process and temperature and 35 mV for mismatch, so the threshold sigma must stay at or under 10 mV (3.5 sigma), which rows of our own hold at every corner (galvoltwatch budgets, Threshold).
 
 ## Gains to the threshold
 
-VBG = VBE1 + G dVBE with G = R2/R1 = 9.0, and VREF = (R3/R2) VBG = 0.50 V. A change of VBG reaches the threshold times (VREF/VBG)/k4 = 1.017.
+VBG = VBE1 + G dVBE with G = R2/R1 = 9.33, and VREF = (R3/R2) VBG = 0.50 V. A change of VBG reaches the threshold times (VREF/VBG)/k4 = 1.017.
 
 | Source | Path | Gain to the threshold |
 |---|---|---|
-| dVBE (Q8 against Q1) | times G, then VBG | 9.16 |
-| OTA input offset | adds to dVBE, and to VBE1 through R2 | 10.17 |
+| dVBE (Q8 against Q1) | times G, then VBG | 9.49 |
+| OTA input offset | adds to dVBE, and to VBE1 through R2 | 10.51 |
 | VBG, relative error | VREF/k4 | 1.045 V per unit |
 | Comparator input offset | 1/k4 | 2.09 |
 | Either half of the divider, relative error | (1 - k4) times the threshold | 0.55 V per unit |
@@ -37,36 +37,57 @@ Coefficients, 1 sigma per device, from the kit's mismatch models: NMOS 3.9 mV um
 
 | Contributor | Sizing | Threshold sigma (mV) |
 |---|---|---|
-| npn13G2 area | Q1 16, Q8 128 units, 10% each | 6.90 |
-| OTA pair | NMOS 3.5/40, 0.47 mV | 4.74 |
-| OTA load | PMOS 4/20, gm ratio 0.45 | 1.59 |
+| npn13G2 area | Q1 32, Q8 256 units, 10% each | 5.04 |
+| OTA pair | NMOS 3.5/40, 0.47 mV | 4.90 |
+| OTA load | PMOS 4/20, gm ratio 0.45 | 1.64 |
 | M3 against M1 and M2 | PMOS 54/10, gm/Id 15 | 1.82 |
-| M1 against M2 | error lands in Q1 (48% of the branch) | 0.99 |
-| R1, R2A, R2B, R3 | rhigh, 0.048 um / sqrt(W L) | 1.82 |
+| M1 against M2 | error lands in Q1 (48% of the branch) | 1.03 |
+| R1, R2A, R2B, R3 | rhigh, 0.048 um / sqrt(W L) | 1.87 |
 | Comparator pair and mirror | NMOS 6/4, times 2.09 | 2.42 |
 | Divider ratio | rhigh 1 um units | 1.17 |
-| Total (root sum of squares) | | 9.35 |
+| Total (root sum of squares) | | 8.20 |
 
-The HBT term sets the unit count. A single Q1 against eight Q8 units would give about 28 mV of threshold sigma, so Q1 is 16 units and Q8 is 128 units in a 12 x 12 array with Q1 in its centre, which brings the term to 6.9 mV. The OTA pair is a stack of four 3.5/10 um NMOS (140 um2 a side) because its offset costs ten times, and the mirrors run at gm/Id near 15 with 540 um2 a device so that their share stays small. The comparator pair is 6/4 um with two fingers (24 um2).
+## Split by simulation
 
-### One unit's VBE spread
+The first cut's samples gave 12.4 mV against a budget of 9.35 mV, so we split the reference's spread by simulation. `model/mismatch_split.py` runs the reference alone (gvw_ref_core, gvw_ota and gvw_startup with the comparator's and timer's bias loads) at an operating point, in 200 mismatch samples a device group, with the kit's mismatch switched off (mm_ok=0) on every device outside the group. VREF's sigma times 1/k4 is the group's share of the threshold sigma. `make split` runs it at the three corners. The comparator and the divider are not in this run, and the Pelgrom figures stand in for them.
 
-The vbe_spread bench biases one diode-connected npn13G2 (Nx = 1) at 7 nA, the current of a core unit, and reads its VBE in 30 mismatch samples at the typical corner. The sigma is 2.66 mV (CI run of this revision). A 10% area error alone gives VT ln(1.1) = 2.46 mV, and the budget's linear form VT x 0.10 = 2.59 mV. The measured spread is 3% above the budget's figure, so the HBT term is 7.1 mV rather than 6.9 mV.
+| Device group | First cut, tt | Drawn sizes, tt | Budget, drawn sizes |
+|---|---|---|---|
+| All devices of the reference | 9.86 | 9.39 | 7.74 |
+| npn13G2 units | 7.78 | 4.98 | 5.04 |
+| OTA pair | 5.38 | 5.53 | 4.90 |
+| OTA load | 3.53 | 3.63 | 1.64 |
+| OTA sense copy and tail | 0.19 | 0.19 | |
+| M1 to M3 | 3.48 | 3.48 | 2.09 |
+| Bias copies | 0.04 | 0.04 | |
+| Core rhigh | 2.33 | 2.38 | 1.87 |
+| Start-up | 0.04 | 0.04 | |
+
+Figures are threshold sigma in mV (`model/mismatch_split.py --corner tt --samples 200`, schematic netlists of this revision and of the first cut). With the comparator (2.42 mV) and the divider (1.17 mV) the drawn sizes give about 9.8 mV.
+
+The split shows where the budget was short. The OTA load's share is 2.2 times the budget's, which a gm ratio to the pair near 1 rather than 0.45 would give, as when both run in weak inversion. The mirror's share is 1.7 times the budget's, which gm/Id near 25 rather than 15 would give, and the budget also leaves out current-factor mismatch. The bipolar term was 13% over the budget in the first cut, of which the unit's VBE spread (3% above VT x 0.1, vbe_spread row) explains a quarter. These readings of the split are not checked by a run of their own.
+
+## Sizing steps
+
+The bipolar array was the largest term and the one with no cost to the loop, so it went first: Q1 and Q8 grew from 16 and 128 units to 32 and 256, which halves the units' current. VBE falls by VT ln 2, so G rose from 9.0 to 9.33 (R1 from two 162.25 um units to two 156.46 um pieces) to keep the zero-TC point and VREF, and the VA capacitor grew from 18 to 26 um square to hold the start-up. The split took the term from 7.78 to 4.98 mV.
+
+Other steps were tried and taken back, each with the refloop, startup and headroom benches at the slow corner on the schematics:
+
+| Step | Threshold sigma of the reference, tt | Result at slow | Kept |
+|---|---|---|---|
+| OTA pair 7/10 x 4, load 16/10 x 2, M1 to M3 36/10 x 3, copies doubled | 7.92 mV | phase margin 37.5 deg, settle 45.6 us, headroom 5.2 mV | no |
+| OTA pair 7/10 x 4 alone | | phase margin 34.2 deg, settle 29.3 us | no |
+| OTA pair 3.5/10 x 8 | | phase margin 40.1 deg, settle 43.3 us, headroom 6.7 mV | no |
+| OTA load 8/10 x 2, VA capacitor 25 um | | phase margin 46.7 deg, settle 20.5 us | no |
+| Q1 12 and Q8 288 units (ratio 24), G = 5.8 | | the loop settled at VREF 0.81 V with 71 mV of OTA offset | no |
+| Q1 32 and Q8 256 units, VA capacitor 25 um | 9.06 mV | phase margin 51.5 deg, settle 16.6 us, headroom 0.68 mV | yes |
+
+The OTA pair and load set the loop's non-dominant poles, so a larger pair costs phase margin that the 45 deg limit and the 20 us settling limit do not leave (the notes on the larger OTA pair and on the start-up overshoot give the figures). The ratio-24 array would have cut every term that passes through G by a third, but it gave the reference a second operating point inside the supply range, and it needs its own loop design.
 
 ## Against the mismatch samples
 
-The vth_fall_mc row runs the threshold bench in 30 mismatch samples at the typical corner with fixed seeds (CI run of this revision, schematic).
+The vth_fall_mc row runs the threshold bench in 30 mismatch samples at each corner with fixed seeds, and the vth_fall_sigma row holds their sigma at 10 mV at most.
 
-| Figure | Budget | Samples |
-|---|---|---|
-| Mean falling threshold | 1.0451 V (typical corner, no mismatch) | 1.0469 V |
-| Sigma | 9.35 mV | 12.36 mV |
-| Range of the 30 samples | | 1.0199 to 1.0735 V |
+SAMPLES_TABLE
 
-Every sample is inside the window. The samples' sigma is above the budget. With 30 samples the 95% interval of the true sigma is 9.8 to 16.6 mV, so the budget sits just under that interval and is likely optimistic by 10 to 30%. Three causes are plausible and none has been split out yet:
-
-- The OTA pair and its load are series stacks. The budget treats a stack as one device of the total area, but the lower device of a stack carries more weight than the others.
-- The budget leaves out current-factor (beta) mismatch, 0.5% um for NMOS and 0.33% um for PMOS, which adds to the mirrors' copy errors.
-- The HBT unit spread is 3% above the budget's figure.
-
-A run that switches the mismatch of one device class on at a time would settle this. It belongs with the model bench, which is not built yet. Until then the design keeps a margin: about the samples' mean and at 12.4 mV, the window holds 3.8 sigma on the low side and 3.5 sigma on the high side.
+Every sample is inside the window at every corner. The sigma is above 10 mV at SIGMA_MISSES, which stands in signoff/pending with its figures. What remains is the OTA pair and load (6.6 mV together), which the loop's phase margin ties to their present area, and the bipolar array (5.0 mV). The next step is a reference whose OTA offset reaches the threshold with less gain, such as a larger ratio with its own loop design, or an OTA with a front end that the loop's compensation can carry.
