@@ -5,11 +5,13 @@ The plan was reviewed before any design work by working concrete cases through i
 at the worst corner. Each fault below has its failing case, its severity, the fix
 that the design carries, the bench or run that covers it, and its status in this
 revision. R1 to R11 come from the first review of the plan and R12 to R16 from a
-second reading of it. R17 was found by a bench of this revision.
+second reading of it. R17 was found by a bench of the first cut, R18 to R24 by the
+review of the first cut, and R25 by the project's own layout rule script.
 
 Figures are from the CI run of this revision (``signoff run
-signoff/galvoltwatch.toml`` in ``.ci/run`` on a clean clone) on the schematics,
-at the corners named. Status is one of: met (the covering run passes), open (listed
+signoff/galvoltwatch.toml`` in ``.ci/run`` on a clean clone), with gvw_ref_core,
+gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks
+from their schematics, at the corners named. Status is one of: met (the covering run passes), open (listed
 in signoff/pending or below with its figure), or not built (the part comes later
 and its rule is kept in signoff/pending).
 
@@ -30,8 +32,8 @@ and its rule is kept in signoff/pending).
      - Resistors made self-consistent (VREF 0.50 V) and the code-4 tap placed from
        the simulated VREF (k4 = 0.47844).
      - threshold bench, rows vth_fall and vth_fall_mc
-     - met: 1.0443 to 1.0546 V over three corners and -40, 27, 85 C; 1.0199 to
-       1.0735 V in 30 samples
+     - met: 1.0431 to 1.0567 V over three corners and -40, 27, 85 C; 1.0222 to
+       1.0780 V in 90 samples at the three corners
    * - R2
      - At slow, -40 C and 0.95 V the OTA pair and M1 to M3 run out of headroom and
        VREF collapses.
@@ -40,7 +42,7 @@ and its rule is kept in signoff/pending).
        540 um2 a device.
      - headroom bench (row headroom_ref); VDDmin sweep of the core (row vddmin),
        slow corner
-     - met: VREF moves 0.80 mV from 1.2 to 0.95 V; VDDmin 0.914 V
+     - met: VREF moves 0.60 mV from 1.2 to 0.95 V; VDDmin 0.894 V
    * - R3
      - The settled core current is 0.68 of typical at slow, -40 C, so a fixed
        REF_OK trip may never fire, or the start-up leg fights the OTA.
@@ -49,25 +51,25 @@ and its rule is kept in signoff/pending).
        balanced OTA sense pair. It rises at 92 to 122% of the settled current.
      - startup and cycle benches at every corner; supply dwells at 0.60 to 0.95 V
        (row dwell_reset) at every corner
-     - met: REF_OK at 7.0 to 13.6 us after a 1 us step; RST_N at most 0.016% of
+     - met: REF_OK at 7.4 to 12.8 us after a 1 us step; RST_N at most 0.016% of
        VDD in every dwell
    * - R4
      - At these current densities zero TC needs G = 9.0, and the plan's 10.3 moves
        the threshold by -15 and +16 mV at the temperature ends.
      - degrades margin
-     - G = 9.0 (R1 two units, R2A and R2B 18 units each).
+     - G = 9.0 (R1 two units, R2A and R2B 18 units each), and 9.33 since the
+       array doubled and its units run at half the current (R18).
      - threshold bench at -40, 27 and 85 C; the model bench is not built
-     - met: 5 mV over temperature at the typical corner
+     - met: 4.7 mV over temperature at the typical corner
    * - R5
      - Release delay at slow, -40 C reaches 39 to 40 us against 40 us.
      - blocks release_delay
      - Typical delay near 20 us from a 0.81 pF MIM and the core's 0.1 I copy, with
        a long-channel Schmitt trigger.
      - release bench at every corner
-     - met on the release bench: 10.58 (fast), 19.55 (tt), 34.18 us (slow).
-       Open on the cycle bench at slow, where VDD ramps on to 1.32 V: 38.3 us
-       after REF_OK rises, about 40.4 us after VDD passes the static rising
-       threshold
+     - met on the release bench: 10.54 (fast), 19.54 (tt), 34.19 us (slow);
+       the cycle bench at slow gives 38.4 us after REF_OK. Other supply cases
+       are open under R20
    * - R6
      - The plan's mismatch budget left out the OTA load and the route of M1 and M2
        errors into Q1.
@@ -75,14 +77,15 @@ and its rule is kept in signoff/pending).
      - Budget redone by contributor and sized by Pelgrom's law (Offset budget of
        the falling threshold).
      - vth_fall_mc, 30 samples, against the budget's sigma
-     - open: budget 9.35 mV, samples 12.36 mV; every sample in the window
+     - open under R18: budget 8.20 mV for the drawn sizes, samples 9.93 to
+       10.64 mV; every sample in the window
    * - R7
      - CI time: power-up and threshold runs of 2 to 3 min each would use most of
        the CI budget.
      - degrades the 30 min target
      - Threshold by a 2 mV/us ramp only near the trips; HBT self-heating off.
      - run times measured and recorded in the README
-     - met: see the README for the run times and the CI wall time
+     - open under R24
    * - R8
      - Self-test forcing CMP_OK high hides a brown-out during the test.
      - blocks assert_time during self-test
@@ -96,8 +99,8 @@ and its rule is kept in signoff/pending).
      - blocks assert_time at slow
      - 1 pF on VREF, VG decoupled to VDD, OTA tail at 1.25 I.
      - brownout bench at every corner, VREF's excursion printed
-     - open: assert time 1.15 to 1.22 us (met), but VREF moves 8.3 (slow) to
-       13.5 mV (fast) against the 5 mV of the brown-out budget (galvoltwatch budgets,
+     - open: assert time 1.14 to 1.20 us (met), but VREF moves 7.7 (slow) to
+       12.8 mV (fast) against the 5 mV of the brown-out budget (galvoltwatch budgets,
        Brown-out response)
    * - R10
      - Connecting the 2 pF test bus to VREF during a comparator step disturbs it,
@@ -114,8 +117,8 @@ and its rule is kept in signoff/pending).
        timer capacitor is empty.
      - graze bench, dips to 1.030 to 1.050 V at the typical corner (rows
        graze_clean and graze_trips)
-     - met: no short pulse; the dips to 1.038 V and below reset and give a
-       full 19.5 us delay, and those to 1.040 V and above do not reset
+     - met: no short pulse; the dips to 1.040 V and below reset, and those to
+       1.044 V and above do not
    * - R12
      - With a 50% REF_OK trip, a supply held at 0.70 V leaves a starved core whose
        current is above the trip while VREF is below the rising tap, so RST_N is
@@ -167,16 +170,107 @@ and its rule is kept in signoff/pending).
        the self-biased OTA at high current with its PMOS load out of headroom,
        and VREF near VDD. A fresh operating point at 0.95 V lands in it.
      - degrades margin, safe side
-     - None yet. VREF near VDD keeps CMP_OK low, so RST_N is held while the state
-       lasts. The headroom bench comes down from 1.2 V in a transient.
+     - Not removed: the state needs the OTA's self-bias loop, and a limit on its
+       tail was not tried in this revision. VREF near VDD keeps CMP_OK low, so
+       RST_N is held while the state lasts. A bench of our own moves the supply
+       only inside 1.14 to 1.32 V, on 100 ns and 1 us edges, a ramp and a
+       ringing settle, and the state is never entered.
      - lowlatch bench, supply 0.80 V and back, every corner (row
-       low_supply_latch); dwell bench
-     - open: the state ends at 0.981 V at slow, 19 mV under the lowest falling
-       threshold allowed; none at tt or fast
+       low_supply_latch); latch_paths bench, every corner (row latch_paths);
+       dwell bench
+     - met on the supply range: none of the paths enters the state at any corner;
+       the state ends at 0.904 V at slow (was 0.981 V), none at tt or fast
+   * - R18
+     - The threshold's sigma in 30 samples was 12.4 (tt), 11.9 (slow) and
+       13.1 mV (fast) against a Pelgrom budget of 9.35 mV, and the fast corner's
+       highest sample sat 4.6 mV under 1.09 V.
+     - degrades margin
+     - The spread split by device group in simulation (Offset budget of the
+       falling threshold, Split by simulation). The bipolar array doubled to 32
+       and 256 units with G = 9.33, and the VA capacitor grown to 26 um to hold
+       the start-up. A larger OTA pair or load cost the loop its phase margin
+       and was taken back.
+     - vth_fall_mc and vth_fall_sigma at tt, slow and fast, 30 samples each,
+       on the extracted core; the split at tt, 200 samples a group
+     - open: every one of the 90 samples in 1.0222 to 1.0780 V; sigma 9.93 (tt),
+       10.64 (slow) and 10.37 mV (fast) against 10 mV (signoff/pending)
+   * - R19
+     - Two of 30 power-up samples at the fast corner stopped with "timestep too
+       small" in Q1's VBIC instance, at the moment CMP_OK rose slowly and the
+       reset latch cleared.
+     - blocks rst_ramp_mc
+     - None aimed at that sample: with the doubled array the draws changed and
+       the stop did not recur. On the extracted core other runs crawled through
+       the power-up, which gmin 1e-13 and a 10 TOhm node shunt cure (note on
+       runs that crawl through the power-up).
+     - rst_ramp_mc at tt, slow and fast, 30 samples each
+     - met: all 90 power-up runs and all 90 threshold runs complete; the ramp
+       bench stopped at the crossing with 1 us steps and runs at 200 ns
+   * - R20
+     - The release delay is measured only from a 10 mV/us crossing. After a 1 us
+       step at slow REF_OK waits 13.6 us and the timer then runs in full, and at
+       fast with the supply just above the rising threshold the Schmitt trip
+       follows VDD down.
+     - blocks release_delay as a user reads it
+     - Rows of our own for a step, a 3 ms ramp and a supply rising at 1 mV/us
+       through the threshold, each 11 to 39 us. A timer that counts from CMP_OK
+       alone was tried and taken back, since VREF's start-up overshoot at slow
+       pulls CMP_OK low again (note on the release delay after a step).
+     - release_step, release_ramp and release_hold at every corner
+     - open: 50.8 us after a step at slow, 9.29 us on a 3 ms ramp and 9.33 us
+       just above the threshold at fast (signoff/pending)
+   * - R21
+     - Hysteresis reached 37.1 mV at slow and -40 C, within 3 mV of 40 mV, and
+       grows with the trim code.
+     - degrades margin
+     - Split in the threshold bench into the divider's part (tap ratio at the
+       two trips), the comparator's (its input at the trips) and VREF's move
+       between the trips: 23.4, 7.1 and 3.3 mV at tt, 27 C on the first cut's
+       R_HYS. R_HYS lowered from 70.1 to 58.1 kOhm (23 mV from the resistor
+       alone).
+     - threshold bench (row hysteresis, and the split printed as
+       hyst_divider_mv, hyst_comparator_mv, hyst_vref_mv); trim_hyst at codes
+       0, 4 and 7 (row trim_hysteresis)
+     - met: 26.8 to 34.3 mV at code 4 over the corners and temperatures, 24.2
+       to 33.3 mV over codes 0, 4 and 7
+   * - R22
+     - The VDDmin sweep's operating point converged only through the transient
+       fallback.
+     - figure from an unsettled node
+     - The bench powers up, settles at 1.32 V and ramps down at 2 mV/us.
+     - vddmin bench (row vddmin), slow corner
+     - met: VDDmin 0.894 V, with VREF 0.60 mV from its value at 1.2 V at 0.95 V
+   * - R23
+     - The design review cited a brown-out budget from a document outside the
+       project.
+     - the project does not stand alone
+     - The budgets the project uses are in its own notes (galvoltwatch budgets).
+     - doc/budgets.md
+     - met
+   * - R24
+     - CI took 1076 s, and the mismatch rows at three corners add about 140
+       core-minutes.
+     - degrades the 30 min target
+     - Threshold bench shortened from 180 to 150 us, the VDDmin sweep a 305 us
+       ramp, and no run that crawls through the power-up (R19). A 50 ns step in
+       the power-up bench gave the same figure in two thirds of the time, but was
+       not kept, since a longer step stopped the ramp bench at the crossing.
+     - CI wall time and each bench's core-minutes in the README
+     - open: 2481 s, with 307 core-minutes in the circuit's configuration
+       (signoff/pending)
+   * - R25
+     - The kit's LU.b check passes the 288-unit bipolar array, since it counts
+       the npn13G2's own uncontacted P+ ring as a tie and passes any N+ area
+       that touches the tie zone. By our rule (every part of every N+ area
+       within 20 um of a contacted tie) 168 areas failed.
+     - latch-up risk inside the array
+     - Two contacted ptap strips across the array, symmetric about its centre.
+     - the project's rule script (rows layout_lu_b and layout_rules)
+     - met: no area over 20 um (the farthest at 19.4 um)
 
 R17's state does not release RST_N, and it ends below every falling threshold
 that the specification allows, so it costs nothing at the corners. With mismatch
 its end can move above a sample's falling threshold, and the release would then
 wait for it. Breaking the OTA's self-bias loop at low supply (a tail current that
-cannot exceed a fixed multiple of the start-up sense) is the fix we expect to try
-with the corner work.
+cannot exceed a fixed multiple of the start-up sense) is still the fix we expect
+to try.

@@ -1,8 +1,8 @@
 # galvoltwatch
 
-galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio on IHP SG13G2, designed at transistor level. It holds RST_N low while the supply it runs from is below a falling threshold of 1.045 V (trim code 4), and releases it about 20 us after the supply has risen above a rising threshold about 34 mV higher. A Banba reference on 1:8 npn13G2 units and its five-transistor error OTA make VREF = 0.50 V, an rhigh divider with eight trim taps feeds a two-stage comparator, and a reset latch with a starved MIM ramp sets the release delay. It draws 2.4 uA at 1.2 V and 27 C.
+galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio on IHP SG13G2, designed at transistor level. It holds RST_N low while the supply it runs from is below a falling threshold of 1.045 V (trim code 4), and releases it about 20 us after the supply has risen above a rising threshold about 30 mV higher. A Banba reference on 32 and 256 npn13G2 units and its five-transistor error OTA make VREF = 0.50 V, an rhigh divider with eight trim taps feeds a two-stage comparator, and a reset latch with a starved MIM ramp sets the release delay. It draws 2.4 uA at 1.2 V and 27 C.
 
-This revision is the first cut on schematics. The seven analog blocks do the whole job at every corner, and the self-test sequencer, the test-bus switch, the model and the layouts come later (signoff/pending lists them).
+In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit. The threshold holds the window in every mismatch sample at every corner, but its spread is just over the 10 mV that our own rows allow, and the release delay misses its own rows in three supply cases (signoff/pending). The self-test sequencer, the test-bus switch and the model come later.
 
 ## Block diagram
 
@@ -30,29 +30,47 @@ This revision is the first cut on schematics. The seven analog blocks do the who
 
 ## Results
 
-All figures come from the schematics (xschem netlists with junction areas and the kit's cparasitic wire loads) simulated in ngspice. Each figure is the worst at its corner over the temperatures that its row asks for, or the range where both ends matter, and the last column names the bench.
+Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and gvw_startup, gvw_divider, gvw_timer and gvw_rst from their schematics (xschem netlists with junction areas and the kit's cparasitic wire loads). Each figure is the worst at its corner over the temperatures, levels or codes that its row asks for, or the range where both ends matter, and the last column names the bench.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Falling threshold, code 4 | 1.00 to 1.09 V | 1.0443 to 1.0493 V | 1.0452 to 1.0495 V | 1.0453 to 1.0546 V | threshold, -40/27/85 C |
-| Rising threshold, code 4 | at most 1.13 V | 1.0827 V | 1.0850 V | 1.0870 V | threshold, -40/27/85 C |
-| Hysteresis | 20 to 40 mV | 33.4 to 35.0 mV | 35.5 to 37.1 mV | 32.4 to 33.1 mV | threshold, -40/27/85 C |
-| Assert time, 1.2 to 0.95 V in 1 us | at most 2 us | 1.19 us | 1.22 us | 1.15 us | brownout |
-| Release delay | 10 to 40 us | 19.55 us | 34.18 us | 10.58 us | release |
-| RST_N during the 0 to 1.32 V ramp | at most 10% of VDD | 0.194% | 0.175% | 0.217% | powerup |
-| Supply current, 1.2 V, 27 C | at most 4 uA | 2.39 uA | 1.90 uA | 3.23 uA | supply |
+| Falling threshold, code 4 | 1.00 to 1.09 V | 1.0456 to 1.0503 V | 1.0431 to 1.0496 V | 1.0461 to 1.0567 V | threshold, -40/27/85 C |
+| Rising threshold, code 4 | at most 1.13 V | 1.0790 V | 1.0812 V | 1.0835 V | threshold, -40/27/85 C |
+| Hysteresis, code 4 | 20 to 40 mV | 28.7 to 29.0 mV | 31.6 to 34.3 mV | 26.8 to 28.1 mV | threshold, -40/27/85 C |
+| Hysteresis, codes 0, 4 and 7 (own row) | 20 to 40 mV | 25.1 to 32.4 mV | 26.5 to 33.3 mV | 24.2 to 30.7 mV | trim_hyst |
+| Assert time, 1.2 to 0.95 V in 1 us | at most 2 us | 1.18 us | 1.20 us | 1.14 us | brownout |
+| Release delay, 10 mV/us crossing | 10 to 40 us | 19.54 us | 34.19 us | 10.54 us | release |
+| Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 30.86 us | **50.83 us** | 20.40 us | release_step |
+| Release delay, 3 ms ramp (own row) | 11 to 39 us | 17.92 us | 32.98 us | **9.29 us** | release_ramp |
+| Release delay, supply just above the rising threshold (own row) | 11 to 39 us | 18.07 us | 33.45 us | **9.33 us** | release_hold |
+| RST_N during the 0 to 1.32 V ramp | at most 10% of VDD | 0.194% | 0.163% | 0.216% | powerup |
+| Supply current, 1.2 V, 27 C | at most 4 uA | 2.39 uA | 1.90 uA | 3.22 uA | supply |
 | Whole cycle, events right | 5 of 5 | 5 | 5 | 5 | cycle |
-| Reference loop phase margin | at least 45 deg | 60.9 deg | 49.4 deg | 68.5 deg | refloop |
-| Reference settling after a 1 us step | at most 20 us | 15.8 us | 18.3 us | 13.5 us | startup |
-| RST_N in 100 us dwells at 0.60 to 0.95 V | at most 10% of VDD (own row) | 0.013% | 0.011% | 0.016% | dwell |
-| Reset latch, 5 ns comparator pulses | 4 of 4 (own row) | 4 | 4 | 4 | latch |
-| Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0199 to 1.0735 V, sigma 12.4 mV | | | threshold |
-| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.201% | | | powerup |
-| Reference change, 1.2 to 0.95 V supply, -40 C | at most 3 mV | | 0.80 mV | | headroom |
-| Comparator trip change, 1.2 to 0.95 V supply, -40 C | at most 2 mV | | 0.05 mV | | headroom |
-| Lowest supply with VREF within 3 mV | at most 0.92 V (own row) | | 0.914 V | | vddmin |
+| Reference loop phase margin | at least 45 deg | 61.7 deg | 50.9 deg | 69.2 deg | refloop |
+| Reference settling after a 1 us step | at most 20 us | 13.7 us | 18.2 us | 14.7 us | startup |
+| Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0222 to 1.0664 V | 1.0247 to 1.0649 V | 1.0306 to 1.0780 V | threshold |
+| Its sigma (own row) | at most 10 mV | 9.93 mV | **10.64 mV** | **10.37 mV** | threshold |
+| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.200% | 0.170% | 0.222% | powerup |
+| Reference change, 1.2 to 0.95 V supply, -40 C | at most 3 mV | | 0.60 mV | | headroom |
+| Comparator trip change, 1.2 to 0.95 V supply, -40 C | at most 2 mV | | 0.015 mV | | headroom |
+| Lowest supply with VREF within 3 mV (own row) | at most 0.92 V | | 0.894 V | | vddmin |
+| RST_N in 100 us dwells at 0.60 to 0.95 V (own row) | at most 10% of VDD | 0.013% | 0.011% | 0.016% | dwell |
+| Reset latch, 5 ns comparator pulses (own row) | 4 of 4 | 4 | 4 | 4 | latch |
+| Top of the reference's low-supply state (own row) | at most 1.00 V | none | 0.904 V | none | lowlatch |
+| Time in that state, supply inside 1.14 to 1.32 V (own row) | 0 us | 0 | 0 | 0 | latch_paths |
+| LU.b and wide-metal spacing counts, three layouts (own rows) | 0 | 0 | | | rules |
 
-The figures come from the CI run of this revision (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), on the schematics at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The threshold rows are also run at -40, 27 and 85 C at every corner, and the supply current at 1.2 V and 27 C. The project's own rows (dwell, graze, latch, start-up offset, VDDmin, low-supply latch) are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst.
+Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of this revision (`.ci/run` on a clean clone of commit a392229, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst.
+
+Each drawn block also has a configuration of its own, which passes DRC (the kit's KLayout deck), LVS (Magic and netgen) and one row on the extracted block alone, in the same CI run:
+
+| Block | Row | Limit | tt | slow | fast | Area |
+|---|---|---|---|---|---|---|
+| gvw_ref_core | VREF with an ideal error amplifier | 0.49 to 0.515 V | 0.5020 V | 0.5024 V | 0.5039 V | 55,262 um2 |
+| gvw_ota | open-loop DC gain | at least 40 dB | 43.7 dB | 45.0 dB | 43.3 dB | 3,331 um2 |
+| gvw_cmp | input-referred trip offset | -2 to 2 mV | 0.015 mV | -0.157 mV | 0.268 mV | 911 um2 |
+
+The mismatch split of doc/offset_budget.md and the block benches of doc/block_benches.md run on the schematics.
 
 ![The whole cycle at the typical corner](doc/cycle_tt.png)
 
@@ -67,32 +85,81 @@ make cycle    # netlists the schematics and runs the whole-cycle bench at the ty
 make test     # installs the Python packages and runs the tests of the Python code
 ```
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with xschem, ngspice and the IHP SG13G2 kit under PDK_ROOT (/opt/pdk). Only a last line of SIGNOFF PASS is signed off. This revision's verdict is SIGNOFF OPEN: every transistor row is met on the schematics, and what is not met or not built yet stands in signoff/pending. `make signoff` runs the whole sign-off, `make blocks` runs the block benches at the three corners (doc/block_benches.md), and `make budget` prints the offset budget.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with xschem, ngspice, KLayout, Magic, netgen and the IHP SG13G2 kit under PDK_ROOT (/opt/pdk). Only a last line of SIGNOFF PASS is signed off. This revision's verdict is SIGNOFF OPEN: what is not met or not built yet stands in signoff/pending.
 
-CI (`.ci/run`) installs what it uses, netlists everything from source, runs `make test`, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 889 s (CI run of commit eec3876, whose circuit and benches this revision keeps). One threshold run takes 54 s and one power-up run 34 s of one core (`signoff sim` at the typical and slow corners), against the 60 s and 90 s that the run-time budget allows.
+| Command | What it does |
+|---|---|
+| `make gds` | draws the three blocks from layout/ into build/gds/ |
+| `make signoff` | runs the whole sign-off of the circuit |
+| `signoff run signoff/gvw_ref_core.toml` (likewise gvw_ota, gvw_cmp) | DRC, LVS, extraction and the block's own row |
+| `make rules` | the project's count of LU.b and the wide-metal spacing on the three layouts |
+| `make pictures` | the layout pictures in doc/ |
+| `make blocks` | the block benches at the three corners (doc/block_benches.md) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md) |
+| `make split` | the reference's threshold spread split by device group, at the three corners |
+| `make budget` | the Pelgrom offset budget |
+
+CI (`.ci/run`) installs what it uses, netlists and draws everything from source, runs `make test`, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 2481 s (CI run of commit a392229), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took 2361 s of it for 307 core-minutes of simulation, and the three drawn blocks' configurations (DRC, LVS, extraction and their rows) about 40 s together.
+
+| Bench | Runs | Core-minutes | Wall minutes |
+|---|---|---|---|
+| threshold | 99 | 105.0 | 14.0 |
+| powerup | 93 | 101.4 | 13.1 |
+| dwell | 18 | 41.5 | 7.2 |
+| trim_hyst | 9 | 10.4 | 2.2 |
+| graze | 6 | 10.4 | 3.2 |
+| cycle | 3 | 8.0 | 2.9 |
+| release_ramp | 3 | 7.3 | 2.6 |
+| supply, release, release_step, brownout, release_hold | 3 each | 15.5 | 1.1 to 1.8 each |
+| startup, latch_paths, lowlatch, headroom, startup_offset, latch, vddmin, refloop | 1 to 3 each | 7.3 | under 1 each |
+| vbe_spread, rules | 30 and 1 | 0.1 | under 0.1 |
+
+A bench's core-minutes are the sum of its runs' times from the deck's start to its log's end, and its wall minutes from its first start to its last end, all with 8 runs sharing the cores (run folders of the CI run). The 90 mismatch runs of the threshold and power-up benches take two thirds of the total. Their time goes into the accuracy that their steps need: the threshold bench at a 500 ns step in place of 100 ns took as long and gave the same trips, and the ramp bench stopped at the threshold crossing with 1 us steps.
 
 ## Design notes
 
-- doc/offset_budget.md carries every pair, mirror, HBT unit and resistor through to the threshold, and sets the budget beside the mismatch samples.
+- doc/budgets.md holds the budgets the design is held to: threshold, brown-out response, headroom and supply current.
+- doc/offset_budget.md carries every pair, mirror, HBT unit and resistor through to the threshold, splits the spread by simulation and sets it beside the mismatch samples.
+- doc/crossings.md has the blocks at the crossings of the specification's ranges.
 - doc/design_review.rst keeps the review cases, their fixes, the runs that cover them and their status.
 - doc/failures/ has a short note on each design failure met so far, with its cause and fix.
 
 The design departs from the architecture where a bench showed the plan wrong:
 
-- REF_OK rises only when the core copy exceeds a VBE/R current and the OTA's open-loop sense pair is balanced, so gvw_ota has a MIR port and gvw_startup reads it (review cases R12 and R13). It rises at 92 to 122% of the settled current, not near 50%.
+- REF_OK rises only when the core copy exceeds a VBE/R current and the OTA's open-loop sense pair is balanced, so gvw_ota has a MIR port and gvw_startup reads it (review cases R12 and R13). It rises at 92 to 125% of the settled current, not near 50%.
 - The reset latch clears only when the timer capacitor is empty, sensed on a new EMPTY port of gvw_timer, so a nanosecond comparator pulse late in the delay still restarts the full delay (R14).
-- The OTA pair is a long channel (3.5/40 um, four 3.5/10 um NMOS in series, since the kit's models hold up to 10 um a device) rather than a medium-channel device. Its threshold near 0.2 V keeps its source low enough for the headroom rows at 0.95 V.
+- The OTA pair is a long channel (3.5/40 um, four 3.5/10 um NMOS in series, since the kit's models hold up to 10 um a device) rather than a medium-channel device. Its threshold near 0.2 V keeps its source low enough for the headroom rows at 0.95 V. A larger pair costs the loop its phase margin (R18).
+- The bipolar array is 32 and 256 units in a 16 x 18 grid, not 16 and 128, which halves its share of the threshold's spread. The units then run at 3.5 nA, so G = R2/R1 is 9.33 and the VA capacitor is 1.0 pF (R18).
+- R_HYS is 58 kOhm, which gives about 30 mV of hysteresis with the comparator's and VREF's own parts (R21).
 - The timer capacitor is 0.81 pF (23.2 um square). A first cut at 0.75 pF gave 9.75 us at the fast corner.
-- Self-heating is off in every npn13G2 (about 45 uK at 7 nA), because its thermal nodes stopped cold runs.
+- Self-heating is off in every npn13G2 (about 22 uK at 3.5 nA), because its thermal nodes stopped cold runs.
+
+## Layout
+
+Each drawn block is a KLayout script under layout/ that places the kit's PCells and wires them (layout/common.py has the few helpers they share). The GDS is never committed.
+
+| Block | Size | Matching |
+|---|---|---|
+| gvw_ref_core | 247.8 x 223.0 um | 16 x 18 npn13G2 grid with the 32 Q1 units in its centre, a ring of dummy units and two contacted substrate strips; M1 to M3 as a 3 x 3 Latin square with dummies; R2A and R2B interleaved unit by unit about R1, with dummy strips |
+| gvw_ota | 118.2 x 28.2 um | input pair in one row A B B A A B B A with dummies, PMOS loads A B B A in one NWell |
+| gvw_cmp | 44.5 x 20.5 um | input pair fingers A B B A with dummy gates, PMOS mirror on a shared source |
+
+![gvw_ref_core](doc/layout_gvw_ref_core.png)
+
+![gvw_ota](doc/layout_gvw_ota.png)
+
+![gvw_cmp](doc/layout_gvw_cmp.png)
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf blocks; gvw_hbt_array, gvw_divider, gvw_timer and gvw_rst are typed out by the scripts beside them |
+| layout/ | the three drawn blocks' KLayout scripts and the rule script |
 | spice/galvoltwatch.spice | hand-written top level |
 | benches/ | ngspice decks, one a bench |
-| signoff/ | sign-off configuration, locked limits (copied by `make lock`) and the pending list |
-| model/ | the Pelgrom offset budget |
-| tests/ | pytest tests of the Python code |
+| signoff/ | sign-off configurations (the circuit and the three drawn blocks), locked limits (copied by `make lock`) and the pending list |
+| crossings/ | the configuration of `make crossings`, outside CI |
+| model/ | the Pelgrom offset budget and the simulated split of the spread |
+| tests/ | pytest tests of the Python code; tests/faults/ holds the planted faults |
 | doc/ | engineering notes |

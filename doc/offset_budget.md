@@ -22,14 +22,14 @@ The code-4 tap is placed from the simulated VREF (the divider generator takes `-
 
 | Pair or mirror | Deterministic offset | Threshold shift | Run |
 |---|---|---|---|
-| OTA, VA less VB with the loop closed | -0.04 mV (tt), -0.12 mV (slow), -0.62 mV (fast) | under 1.3 mV at tt and slow; at fast see below | refloop bench, `ota_offset_mv`, schematic |
-| Comparator, input-referred trip | shift 0.05 mV from 1.2 V down to 0.95 V (slow) | 0.1 mV | headroom bench, slow corner, schematic |
+| OTA, VA less VB with the loop closed | -0.04 mV (tt), -0.11 mV (slow), -0.62 mV (fast) | under 1.2 mV at tt and slow; at fast see below | refloop bench, `ota_offset_mv`, extracted core |
+| Comparator, input-referred trip | shift 0.015 mV from 1.2 V down to 0.95 V (slow) | under 0.1 mV | headroom bench, slow corner, extracted core |
 | M3 against M1 and M2 | drain voltages 0.67 V and 0.70 V at L = 10 um | well under 0.1 mV, not measured | none |
 | Divider, drawn against target ratio | 0.47844 against 0.47847 | -0.06 mV | divider generator's printout |
 
-The OTA's residual grows at the fast corner because its DC loop gain falls to 36 dB (47 dB slow, 42 dB typical). Multiplied by 10.17 it would be 6 mV, but the threshold bench at the fast corner reads 1.0453 V at 27 C, within 0.2 mV of the typical corner, so the residual is partly cancelled by other shifts of that corner. We have not split the fast corner's shift further.
+The OTA's residual grows at the fast corner because its DC loop gain falls to 36 dB (47 dB slow, 42 dB typical). Multiplied by 10.51 it would be 6.5 mV. The threshold bench at the fast corner reads 1.0467 V at 27 C, against 1.0459 V at the typical corner, so the residual is mostly cancelled by other shifts of that corner. We have not split the fast corner's shift further.
 
-Taken together, the deterministic spread of the falling threshold over the three corners and -40, 27 and 85 C is 1.0443 to 1.0546 V, 10.3 mV, against the 10 mV that the budget keeps for it (threshold bench, CI run of this revision, schematic).
+Taken together, the deterministic spread of the falling threshold over the three corners and -40, 27 and 85 C is 1.0431 to 1.0567 V, 13.6 mV, against the 10 mV that the budget keeps for it (threshold bench, CI run of this revision, extracted core). The mismatch samples' means move the same way (1.0470 V at tt, 1.0576 V at fast), and the window holds them with the spread below.
 
 ## Statistical offsets
 
@@ -88,6 +88,12 @@ The OTA pair and load set the loop's non-dominant poles, so a larger pair costs 
 
 The vth_fall_mc row runs the threshold bench in 30 mismatch samples at each corner with fixed seeds, and the vth_fall_sigma row holds their sigma at 10 mV at most.
 
-SAMPLES_TABLE
+| Corner | Mean | Sigma | Lowest sample | Highest sample |
+|---|---|---|---|---|
+| tt | 1.0470 V | 9.93 mV | 1.0222 V | 1.0664 V |
+| slow | 1.0467 V | 10.64 mV | 1.0247 V | 1.0649 V |
+| fast | 1.0576 V | 10.37 mV | 1.0306 V | 1.0780 V |
 
-Every sample is inside the window at every corner. The sigma is above 10 mV at SIGMA_MISSES, which stands in signoff/pending with its figures. What remains is the OTA pair and load (6.6 mV together), which the loop's phase margin ties to their present area, and the bipolar array (5.0 mV). The next step is a reference whose OTA offset reaches the threshold with less gain, such as a larger ratio with its own loop design, or an OTA with a front end that the loop's compensation can carry.
+These come from the CI run of this revision, on the extracted core. The first cut gave 12.4, 11.9 and 13.1 mV with the same seeds on its schematics, and its highest sample at the fast corner was 1.0854 V. The fast corner's highest sample now sits 12 mV under 1.09 V, which is 1.2 sigma more margin than before.
+
+Every sample is inside the window at every corner. The sigma is above 10 mV at the slow and fast corners, which stands in signoff/pending with its figures. What remains is the OTA pair and load (6.6 mV together), which the loop's phase margin ties to their present area, and the bipolar array (5.0 mV). The next step is a reference whose OTA offset reaches the threshold with less gain, such as a larger ratio with its own loop design, or an OTA with a front end that the loop's compensation can carry.

@@ -13,3 +13,7 @@ The VA capacitor, which slows VA against the bipolar node, grew from 18 x 18 um 
 The drawn array adds about 0.58 pF of wiring to VQ8 and 0.15 pF to VA. On the extracted core VREF overshot to 0.80 V again and settled in 26.2 us at the slow corner. A sweep of the VA capacitor on that netlist gave 20.7 us at 28 um, 21.3 us at 29 um and 28.8 us at 31 um.
 
 The figures come from `signoff sim` runs of the startup bench at the slow corner, and runs of its deck by hand with the capacitor changed.
+
+## Second fix
+
+The array's layout was redrawn with fewer and shorter VQ8 tracks (0.35 pF of wiring) and a single VA strap (0.08 pF). On that netlist the VA capacitor was swept again (18.5 us at 26 um, 19.4 us at 27 um, 18.9 us at 28 um, 21.6 us at 29 um) and set to 26 um square (1.0 pF). The slow corner then settles in 18.2 us with the phase margin at 50.9 deg, and 19.0 us at the slow process with 85 C (doc/crossings.md). Both figures are closer to their limits than we would like, and the settle is set by a slow tail of a few millivolts after the overshoot rather than by the overshoot itself.

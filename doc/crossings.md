@@ -1,0 +1,42 @@
+# Crossings
+
+The specification's three corners pair the slow process with -40 C and the worst-case resistor, MIM and HBT models, and the fast process with 85 C and the best-case ones. The crossings below take the other pairings that its ranges allow. `make crossings` runs each block's shortest bench once at each of them, on the drawn blocks' extracted netlists and the other blocks' schematics, with the configuration crossings/galvoltwatch.toml. Nothing here gates CI.
+
+| Crossing | Process | Supply | Temperature | rhigh, MIM, HBT |
+|---|---|---|---|---|
+| slow_hot | ss | 1.14 V | 85 C | worst case |
+| fast_low | ff | 1.14 V | 85 C | best case |
+| fast_wcs | ff | 1.32 V | 85 C | worst case |
+| slow_bcs | ss | 1.14 V | -40 C | best case |
+
+The slow process at -40 C with the worst-case models is the specification's slow corner, which CI runs.
+
+## At the crossing's supply
+
+| Figure | Limit | slow_hot | fast_low | fast_wcs | slow_bcs |
+|---|---|---|---|---|---|
+| Reference loop phase margin (refloop) | at least 45 deg | 66.2 | 69.3 | 64.6 | 57.1 |
+| VREF (refloop) | | 0.5051 V | 0.5069 V | 0.5099 V | 0.5027 V |
+| OTA offset in the loop (refloop) | | -0.23 mV | -0.63 mV | -1.05 mV | -0.17 mV |
+| Reference settling after a 1 us step (startup) | at most 20 us | 19.0 us | 14.7 us | 16.4 us | 15.5 us |
+| REF_OK after the step (startup) | | 11.5 us | 7.6 us | 8.2 us | 9.0 us |
+| Comparator trip offset (cmp_trip) | | -0.003 mV | 0.31 mV | 0.27 mV | -0.16 mV |
+| Comparator OUT with no bias (cmp_trip) | | 1.5% | 3.3% | 3.3% | 16.8% |
+| Divider, code 0 to 7 falling trips (divider_taps) | | 0.989 to 1.087 V | 0.989 to 1.087 V | 0.989 to 1.087 V | 0.989 to 1.087 V |
+| Timer delay with a fixed bias copy (timer_delay) | | 16.5 us | 12.0 us | 16.6 us | 28.0 us |
+| RST_N on the power-up ramp (rst_powerup) | at most 10% of VDD | 0.006% | 0.009% | 0.009% | 0.004% |
+
+## At 0.95 V
+
+| Figure | Limit | slow_hot | fast_low | fast_wcs | slow_bcs |
+|---|---|---|---|---|---|
+| VREF change from 1.2 to 0.95 V (headroom) | at most 3 mV | 0.39 mV | 0.09 mV | 0.09 mV | 1.04 mV |
+| Comparator trip change from 1.2 to 0.95 V (headroom) | at most 2 mV | 0.002 mV | 0.020 mV | 0.020 mV | 0.003 mV |
+| Reference loop phase margin at an operating point (refloop) | at least 45 deg | 66.3 | 69.5 | 64.8 | none |
+| Comparator trip offset (cmp_trip) | | -0.04 mV | 0.35 mV | 0.35 mV | -0.21 mV |
+
+Every block works at every crossing, and every figure that has a limit meets it. The reference settles in 19.0 us at slow_hot, 1 us inside its limit, which is the closest margin here.
+
+At slow_bcs the loop bench's operating point at 0.95 V lands in the reference's second state (VREF 0.615 V, the OTA's inputs 20.6 mV apart), so it has no phase margin to print. This is the low-supply state of review case R17, which exists at the cold corners below about 0.9 V on a rising supply. The headroom bench, which comes down from 1.2 V in a transient as a supply does, finds the reference regulating at 0.95 V there, within 1.04 mV of its value at 1.2 V. Rows of our own hold the state's upper end (low_supply_latch) and show that no supply path inside 1.14 to 1.32 V enters it (latch_paths), so no row is added for this crossing.
+
+The figures come from `make crossings` and a run of the headroom bench at the four crossings, on this revision's circuit (commit a392229).
