@@ -231,8 +231,9 @@ and its rule is kept in signoff/pending).
      - threshold bench (row hysteresis, and the split printed as
        hyst_divider_mv, hyst_comparator_mv, hyst_vref_mv); trim_hyst at codes
        0, 4 and 7 (row trim_hysteresis)
-     - met: 26.8 to 34.3 mV at code 4 over the corners and temperatures, 24.2
-       to 33.3 mV over codes 0, 4 and 7
+     - met: 26.8 to 34.3 mV at code 4 over the corners and temperatures, of
+       which the divider gives 16.7 to 21.6, the comparator 5.0 to 7.9 and
+       VREF's move 2.7 to 7.2 mV; 24.2 to 33.3 mV over codes 0, 4 and 7
    * - R22
      - The VDDmin sweep's operating point converged only through the transient
        fallback.

@@ -126,7 +126,7 @@ A bench's core-minutes are the sum of its runs' times from the deck's start to i
 
 The design departs from the architecture where a bench showed the plan wrong:
 
-- REF_OK rises only when the core copy exceeds a VBE/R current and the OTA's open-loop sense pair is balanced, so gvw_ota has a MIR port and gvw_startup reads it (review cases R12 and R13). It rises at 92 to 125% of the settled current, not near 50%.
+- REF_OK rises only when the core copy exceeds a VBE/R current and the OTA's open-loop sense pair is balanced, so gvw_ota has a MIR port and gvw_startup reads it (review cases R12 and R13). It rises at 97 to 124% of the settled current at the three corners, not near 50%.
 - The reset latch clears only when the timer capacitor is empty, sensed on a new EMPTY port of gvw_timer, so a nanosecond comparator pulse late in the delay still restarts the full delay (R14).
 - The OTA pair is a long channel (3.5/40 um, four 3.5/10 um NMOS in series, since the kit's models hold up to 10 um a device) rather than a medium-channel device. Its threshold near 0.2 V keeps its source low enough for the headroom rows at 0.95 V. A larger pair costs the loop its phase margin (R18).
 - The bipolar array is 32 and 256 units in a 16 x 18 grid, not 16 and 128, which halves its share of the threshold's spread. The units then run at 3.5 nA, so G = R2/R1 is 9.33 and the VA capacitor is 1.0 pF (R18).
