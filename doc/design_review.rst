@@ -218,7 +218,8 @@ and its rule is kept in signoff/pending).
        pulls CMP_OK low again (note on the release delay after a step).
      - release_step, release_ramp and release_hold at every corner
      - open: 50.8 us after a step at slow, 9.29 us on a 3 ms ramp and 9.33 us
-       just above the threshold at fast (signoff/pending)
+       just above the threshold at fast (signoff/pending); the timer alone spans
+       29.4 to 38.5 us at slow and 12.6 to 15.0 us at fast in 30 samples
    * - R21
      - Hysteresis reached 37.1 mV at slow and -40 C, within 3 mV of 40 mV, and
        grows with the trim code.
