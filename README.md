@@ -96,7 +96,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make pictures` | the layout pictures in doc/ |
 | `make blocks` | the block benches at the three corners (doc/block_benches.md) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md) |
-| `make split` | the reference's threshold spread split by device group, at the three corners |
+| `make split` | the reference's threshold spread split by device group, at the typical corner |
 | `make budget` | the Pelgrom offset budget |
 
 CI (`.ci/run`) installs what it uses, netlists and draws everything from source, runs `make test`, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 2481 s (CI run of commit a392229), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took 2361 s of it for 307 core-minutes of simulation, and the three drawn blocks' configurations (DRC, LVS, extraction and their rows) about 40 s together.
@@ -129,7 +129,7 @@ The design departs from the architecture where a bench showed the plan wrong:
 - REF_OK rises only when the core copy exceeds a VBE/R current and the OTA's open-loop sense pair is balanced, so gvw_ota has a MIR port and gvw_startup reads it (review cases R12 and R13). It rises at 97 to 124% of the settled current at the three corners, not near 50%.
 - The reset latch clears only when the timer capacitor is empty, sensed on a new EMPTY port of gvw_timer, so a nanosecond comparator pulse late in the delay still restarts the full delay (R14).
 - The OTA pair is a long channel (3.5/40 um, four 3.5/10 um NMOS in series, since the kit's models hold up to 10 um a device) rather than a medium-channel device. Its threshold near 0.2 V keeps its source low enough for the headroom rows at 0.95 V. A larger pair costs the loop its phase margin (R18).
-- The bipolar array is 32 and 256 units in a 16 x 18 grid, not 16 and 128, which halves its share of the threshold's spread. The units then run at 3.5 nA, so G = R2/R1 is 9.33 and the VA capacitor is 1.0 pF (R18).
+- The bipolar array is 32 and 256 units in a 16 x 18 grid, not 16 and 128, which cuts its share of the threshold's spread from 7.8 to 5.0 mV. The units then run at 3.5 nA, so G = R2/R1 is 9.33 and the VA capacitor is 1.0 pF (R18).
 - R_HYS is 58 kOhm, which gives about 30 mV of hysteresis with the comparator's and VREF's own parts (R21).
 - The timer capacitor is 0.81 pF (23.2 um square). A first cut at 0.75 pF gave 9.75 us at the fast corner.
 - Self-heating is off in every npn13G2 (about 22 uK at 3.5 nA), because its thermal nodes stopped cold runs.

@@ -49,7 +49,7 @@ Coefficients, 1 sigma per device, from the kit's mismatch models: NMOS 3.9 mV um
 
 ## Split by simulation
 
-The first cut's samples gave 12.4 mV against a budget of 9.35 mV, so we split the reference's spread by simulation. `model/mismatch_split.py` runs the reference alone (gvw_ref_core, gvw_ota and gvw_startup with the comparator's and timer's bias loads) at an operating point, in 200 mismatch samples a device group, with the kit's mismatch switched off (mm_ok=0) on every device outside the group. VREF's sigma times 1/k4 is the group's share of the threshold sigma. `make split` runs it at the three corners. The comparator and the divider are not in this run, and the Pelgrom figures stand in for them.
+The first cut's samples gave 12.4 mV against a budget of 9.35 mV, so we split the reference's spread by simulation. `model/mismatch_split.py` runs the reference alone (gvw_ref_core, gvw_ota and gvw_startup with the comparator's and timer's bias loads) at an operating point, in 200 mismatch samples a device group, with the kit's mismatch switched off (mm_ok=0) on every device outside the group. VREF's sigma times 1/k4 is the group's share of the threshold sigma. `make split` runs it at the typical corner. A run at the slow corner was stopped: some of its samples' operating points land off regulation (VREF up to 0.532 V against a median of 0.502 V), which gave 15.3 mV for all devices where the threshold bench's 30 transient samples give 10.6 mV, so a split at the other corners needs a transient or a check of VA against VB first. The comparator and the divider are not in this run, and the Pelgrom figures stand in for them.
 
 | Device group | First cut, tt | Drawn sizes, tt | Budget, drawn sizes |
 |---|---|---|---|
