@@ -1,9 +1,9 @@
 gvw_ref_core supply paths inside the operating range
 * The reference's latched state (VG near VSS, VREF near VDD) exists only below
 * about 0.9 V at the slow corner. Here the supply powers up to the corner's
-* supply in 1 us and then moves only inside 1.14 to 1.32 V, on 100 ns and 1 us edges, a slow ramp and a ringing
-* settle, and the time that VREF spends in the latched state after the power-up
-* has settled is printed.
+* supply in 1 us and then moves only inside 1.14 to 1.32 V, on 100 ns and 1 us
+* edges, a slow ramp and a ringing settle, and the time that VREF spends in the
+* latched state after the power-up has settled is printed.
 * BLOCKS
 xcore VDD 0 vg va vb vref ib_ota ib_cmp ib_tmr ib_su gvw_ref_core
 xota VDD 0 vb va vg ib_ota ota_mir gvw_ota
