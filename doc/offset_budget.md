@@ -75,10 +75,10 @@ Other steps were tried and taken back, each with the refloop, startup and headro
 
 | Step | Threshold sigma of the reference, tt | Result at slow | Kept |
 |---|---|---|---|
-| OTA pair 7/10 x 4, load 16/10 x 2, M1 to M3 36/10 x 3, copies doubled | 7.92 mV | phase margin 37.5 deg, settle 45.6 us, headroom 5.2 mV | no |
-| OTA pair 7/10 x 4 alone | | phase margin 34.2 deg, settle 29.3 us | no |
-| OTA pair 3.5/10 x 8 | | phase margin 40.1 deg, settle 43.3 us, headroom 6.7 mV | no |
-| OTA load 8/10 x 2, VA capacitor 25 um | | phase margin 46.7 deg, settle 20.5 us | no |
+| The 32 and 256 unit array with OTA pair 7/10 x 4, load 16/10 x 2, M1 to M3 36/10 x 3 and the copies doubled | 7.92 mV | phase margin 37.5 deg, settle 45.6 us, headroom 5.2 mV | no |
+| OTA pair 7/10 x 4 alone, first-cut array | | phase margin 34.2 deg, settle 29.3 us | no |
+| The array with OTA pair 3.5/10 x 8 | | phase margin 40.1 deg, settle 43.3 us, headroom 6.7 mV | no |
+| The array with OTA load 8/10 x 2, VA capacitor 25 um | | phase margin 46.7 deg, settle 20.5 us | no |
 | Q1 12 and Q8 288 units (ratio 24), G = 5.8 | | the loop settled at VREF 0.81 V with 71 mV of OTA offset | no |
 | Q1 32 and Q8 256 units, VA capacitor 25 um | 9.06 mV | phase margin 51.5 deg, settle 16.6 us, headroom 0.68 mV | yes |
 
@@ -94,6 +94,6 @@ The vth_fall_mc row runs the threshold bench in 30 mismatch samples at each corn
 | slow | 1.0467 V | 10.64 mV | 1.0247 V | 1.0649 V |
 | fast | 1.0576 V | 10.37 mV | 1.0306 V | 1.0780 V |
 
-These come from the CI run of this revision, on the extracted core. The first cut gave 12.4, 11.9 and 13.1 mV with the same seeds on its schematics, and its highest sample at the fast corner was 1.0854 V. The fast corner's highest sample now sits 12 mV under 1.09 V, which is 1.2 sigma more margin than before.
+These come from the CI run of this revision, on the extracted core. The first cut gave 12.4, 11.9 and 13.1 mV with the same seeds on its schematics, and its highest sample at the fast corner was 1.0854 V. The fast corner's highest sample now sits 12 mV under 1.09 V, 7.4 mV further from it than before.
 
 Every sample is inside the window at every corner. The sigma is above 10 mV at the slow and fast corners, which stands in signoff/pending with its figures. What remains is the OTA pair and load (6.6 mV together), which the loop's phase margin ties to their present area, and the bipolar array (5.0 mV). The next step is a reference whose OTA offset reaches the threshold with less gain, such as a larger ratio with its own loop design, or an OTA with a front end that the loop's compensation can carry.
