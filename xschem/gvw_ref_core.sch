@@ -295,4 +295,3 @@ T {8.75 units, VREF 0.50 V} 230 1960 0 0 0.2 0.2 {}
 T {one unit parallel three} 230 2180 0 0 0.2 0.2 {}
 T {1.0 pF, slows VA against the 256-unit VQ8 node} 230 2400 0 0 0.2 0.2 {}
 T {1 pF, holds VREF in a fall} 490 2400 0 0 0.2 0.2 {}
-T {WIRE LOADS} 160 2440 0 0 0.3 0.3 {}
