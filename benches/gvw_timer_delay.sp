@@ -1,4 +1,4 @@
-gvw_timer release delay and empty trip
+gvw_timer release delay, trip level and empty detector
 
 
 * SUPPLY
@@ -26,34 +26,24 @@ xw_empty empty 0 cparasitic C=5f
 * NEXT STAGE
 xload VDD 0 VDD VDD done empty 0 load_run load_hys load_rstn gvw_rst
 
-* STATIC EMPTY TRIP
-* A second timer is held in reset while its capacitor node is forced by a
-* slow ramp, so that the detector trips without the discharge in the way.
-vforce force_src 0 pwl(0 0.3 1u 0.3 41u 0)
-rforce force_src cap_forced 100
-xtimer2 VDD 0 cap_forced 0 done2 empty2 gvw_timer
-xw_empty2 empty2 0 cparasitic C=5f
-
 .control
-save v(vdd) v(run) v(done) v(empty) v(ibias) v(cap_forced) v(empty2)
+save v(vdd) v(run) v(done) v(empty) v(ibias) v(xtimer.ramp) v(xtimer.trip)
 tran 10n 80u
 let half = v(vdd)[0] / 2
 meas tran t_run when v(run)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let delay = (t_done - t_run) * 1e6
 echo "delay_us = $&delay"
-meas tran v_plus find v(ibias) when v(done)=$&half rise=1
-let vplus_mv = v_plus * 1000
-echo "vplus_mv = $&vplus_mv"
-meas tran trip when v(empty2)=$&half rise=1
-meas tran v_trip find v(cap_forced) when v(empty2)=$&half rise=1
-let trip_mv = v_trip * 1000
-echo "empty_trip_mv = $&trip_mv"
+meas tran ramp_done find v(xtimer.ramp) when v(done)=$&half rise=1
+meas tran trip_done find v(xtimer.trip) when v(done)=$&half rise=1
+let trip_mv = trip_done * 1000
+let overdrive_mv = (ramp_done - trip_done) * 1000
+echo "trip_mv = $&trip_mv"
+echo "overdrive_mv = $&overdrive_mv"
 meas tran t_hold when v(run)=$&half fall=1
-meas tran t_empty when v(empty)=$&half rise=1
-meas tran v_restart find v(ibias) when v(empty)=$&half rise=1
-let tenth = half / 5
-meas tran t_emptied when v(ibias)=$&tenth fall=1
+meas tran t_empty when v(empty)=$&half rise=1 from=$&t_hold
+meas tran v_restart find v(xtimer.ramp) when v(empty)=$&half rise=1 from=$&t_hold
+meas tran t_emptied when v(xtimer.ramp)=10m fall=1 from=$&t_hold
 let discharge_ns = (t_emptied - t_hold) * 1e9
 echo "discharge_ns = $&discharge_ns"
 let empty_ns = (t_empty - t_hold) * 1e9

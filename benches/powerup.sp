@@ -10,7 +10,7 @@ rsupply supply vdd 10
 
 .control
 save v(vdd) v(rst_n) v(xdut.cmp_ok) v(xdut.ref_ok)
-tran 20n 110u
+tran 20n 80u
 
 * WINDOW
 * The comparator can read high while the starved reference is still low, and

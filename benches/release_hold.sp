@@ -5,14 +5,14 @@ galvoltwatch release delay with the supply just above the rising threshold
 * SUPPLY
 * Settled at 1.03 V, under every rising threshold, then up at 1 mV/us, so that
 * the supply is within about 40 mV of the rising threshold for the whole delay.
-* The timer's trip follows VDD, and this is where it is lowest. The rise ends at
-* the corner's supply.
+* A timer whose trip followed VDD would be shortest here. The rise ends at the
+* corner's supply.
 vsupply supply 0 pwl(0 0 5u 1.03 30u 1.03 {30u + (vdd - 1.03)*1m} {vdd})
 rsupply supply vdd 10
 
 .control
 save v(vdd) v(rst_n) v(xdut.cmp_ok)
-tran 50n 150u
+tran 50n 125u
 let half = 0.5*v(vdd)
 meas tran t_release when v(rst_n)=half rise=1 from=30u
 meas tran t_cross when v(xdut.cmp_ok)=half rise=last from=30u to=$&t_release

@@ -9,6 +9,7 @@ PIN_OFFSETS = {
     "pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
     "cmim": {"c0": (0, -30), "c1": (0, 30)},
     "cpara": {"c0": (0, -30), "c1": (0, 30)},
+    "rppd": {"P": (0, -30), "M": (0, 30)},
 }
 
 
@@ -44,6 +45,10 @@ def cmim(name, top, bottom, w, l, note):
     return dict(kind="cmim", name=name, nets=dict(c0=top, c1=bottom), w=w, l=l, note=note)
 
 
+def rppd(name, top, bottom, w, l, note):
+    return dict(kind="rppd", name=name, nets=dict(P=top, M=bottom), w=w, l=l, note=note)
+
+
 def cpara(name, net, c, note):
     return dict(kind="cpara", name=name, nets=dict(c0=net, c1="VSS"), c=c, note=note)
 
@@ -67,6 +72,12 @@ def instance(dev, x, y):
             "model=cap_cmim spiceprefix=X"
         )
         symbol = "sg13g2_pr/cap_cmim.sym"
+    elif kind == "rppd":
+        attrs = (
+            f"name={dev['name']} w={dev['w']:g}e-6 l={dev['l']:g}e-6 "
+            "model=rppd body=VSS spiceprefix=X b=0 m=1"
+        )
+        symbol = "sg13g2_pr/rppd.sym"
     else:
         attrs = f"name={dev['name']} model=cparasitic C={dev['c']} spiceprefix=X"
         symbol = "sg13g2_pr/cap_cpara.sym"
@@ -92,47 +103,68 @@ def schematic(ports, devices, columns=6):
 
 
 # TIMER
+RAMP_SIDE = 25.4                 # um, 0.97 pF
+TRIP_PIECES = 24
+TRIP_PIECE_LENGTH = 150          # um, 0.5 um wide
+
 TIMER_PORTS = [("io", "VDD"), ("io", "VSS"), ("io", "IBIAS"), ("in", "RUN"),
                ("out", "DONE"), ("out", "EMPTY")]
 
 TIMER = [
-    cmim("C1", "IBIAS", "VSS", 23.2, 23.2, "0.81 pF, 20 us to V+ at 24 nA, fast corner over 10 us"),
-    nmos("M1", "IBIAS", "run_n", "VSS", 0.5, 0.13, "L 0.13 leaks least hot, empties in 10 ns"),
+    # bias copies
+    nmos("M1", "IBIAS", "IBIAS", "VSS", 1, 10, "takes the core's timer current I0"),
+    nmos("M2", "pbias", "IBIAS", "VSS", 1, 10, "I0 to the PMOS diode"),
+    pmos("M3", "pbias", "pbias", "VDD", 1, 10, "unit of every PMOS copy"),
+    pmos("M4", "ramp_1", "pbias", "VDD", 1, 10, "two units in series, I0/2 charges C1"),
+    pmos("M5", "ramp", "pbias", "ramp_1", 1, 10, "two units in series, I0/2 charges C1"),
+    pmos("M6", "trip", "pbias", "VDD", 4, 10, "4 I0 through the rppd string, 8 times the ramp", ng=4),
+    # ramp and trip level
+    cmim("C1", "ramp", "VSS", RAMP_SIDE, RAMP_SIDE, "delay 8 R C, I0 cancels"),
+    nmos("M7", "ramp", "run_n", "VSS", 0.5, 0.13, "L 0.13 leaks least hot, empties in 10 ns"),
+    *[rppd(f"R{index + 1}", f"trip_{index}" if index else "trip",
+           f"trip_{index + 1}" if index < TRIP_PIECES - 1 else "VSS",
+           0.5, TRIP_PIECE_LENGTH, "rppd, 170 ppm/K, 1.22 between corners")
+      for index in range(TRIP_PIECES)],
     # run inverter
-    pmos("M2", "run_n", "RUN", "VDD", 0.3, 1, "small gate load"),
-    nmos("M3", "run_n", "RUN", "VSS", 0.3, 1, "small gate load"),
-    # Schmitt trigger
-    pmos("M4", "schmitt_p", "IBIAS", "VDD", 0.15, 4, "long, limits crowbar"),
-    pmos("M5", "schmitt_out", "IBIAS", "schmitt_p", 0.15, 4, "long, limits crowbar"),
-    pmos("M6", "VSS", "schmitt_out", "schmitt_p", 0.15, 4, "sets V- near 0.45 V"),
-    nmos("M7", "schmitt_n", "IBIAS", "VSS", 0.15, 4, "long, limits crowbar"),
-    nmos("M8", "schmitt_out", "IBIAS", "schmitt_n", 0.15, 4, "long, limits crowbar"),
-    nmos("M9", "VDD", "schmitt_out", "schmitt_m", 0.15, 7, "M9+M10 at 0.3 of M7 beta, V+ 0.6 V"),
-    nmos("M10", "schmitt_m", "schmitt_out", "schmitt_n", 0.15, 7, "M9+M10 at 0.3 of M7 beta, V+ 0.6 V"),
-    pmos("M11", "IBIAS", "schmitt_out", "VDD", 0.15, 1, "weak snap to VDD, M1 overrides"),
-    # done driver and pull-down
-    pmos("M12", "DONE", "schmitt_out", "VDD", 0.5, 0.5, "drives gvw_rst and wire"),
-    nmos("M13", "DONE", "schmitt_out", "VSS", 0.3, 0.5, "drives gvw_rst and wire"),
-    nmos("M14", "DONE", "run_n", "VSS", 0.15, 4, "weak, loses to M12"),
+    pmos("M8", "run_n", "RUN", "VDD", 0.3, 1, "small gate load"),
+    nmos("M9", "run_n", "RUN", "VSS", 0.3, 1, "small gate load"),
+    # comparator, ramp against trip
+    pmos("M10", "tail", "pbias", "VDD", 1, 10, "I0 tail"),
+    pmos("M11", "first_a", "ramp", "tail", 4, 4, "16 um2, 1 mV against a 0.24 V trip", ng=2),
+    pmos("M12", "first_b", "trip", "tail", 4, 4, "matched to M11", ng=2),
+    nmos("M13", "first_a", "first_a", "VSS", 2, 8, "mirror load"),
+    nmos("M14", "first_b", "first_a", "VSS", 2, 8, "mirror load"),
+    nmos("M15", "first_b", "run_n", "VSS", 0.3, 0.5, "holds the first stage at count while reset"),
+    pmos("M16", "second", "pbias", "VDD", 1, 10, "I0 load"),
+    nmos("M17", "second", "first_b", "VSS", 4, 8, "twice M14 for I0 against I0/2"),
+    pmos("M18", "second", "RUN", "VDD", 0.3, 0.5, "holds the count state high while reset"),
+    # Schmitt trigger, squares the second stage into DONE
+    pmos("M19", "schmitt_p", "second", "VDD", 0.5, 0.5, "drives gvw_rst and wire"),
+    pmos("M20", "DONE", "second", "schmitt_p", 0.5, 0.5, "drives gvw_rst and wire"),
+    pmos("M21", "VSS", "DONE", "schmitt_p", 0.3, 0.5, "feedback, about 0.1 V of hysteresis"),
+    nmos("M22", "schmitt_n", "second", "VSS", 0.3, 0.5, "drives gvw_rst and wire"),
+    nmos("M23", "DONE", "second", "schmitt_n", 0.3, 0.5, "drives gvw_rst and wire"),
+    nmos("M24", "VDD", "DONE", "schmitt_n", 0.3, 0.5, "feedback, about 0.1 V of hysteresis"),
     # empty detector
-    pmos("M15", "tail_a", "RUN", "VDD", 0.15, 10, "long pair, tail 0.2 to 0.4 uA"),
-    pmos("M16", "tail", "RUN", "tail_a", 0.15, 10, "long pair, tail 0.2 to 0.4 uA"),
-    nmos("M17", "tail", "RUN", "VSS", 0.15, 1, "minimum, parks tail"),
-    pmos("M18", "empty_b", "IBIAS", "tail", 1.2, 1, "4:1 on M19, trip 55 mV"),
-    pmos("M19", "empty_a", "VSS", "tail", 0.3, 1, "4:1 on M19, trip 55 mV"),
-    nmos("M20", "empty_a", "empty_a", "VSS", 1, 4, "1:1 mirror, 2 mV match"),
-    nmos("M21", "empty_b", "empty_a", "VSS", 1, 4, "1:1 mirror, 2 mV match"),
-    nmos("M22", "empty_b", "RUN", "VSS", 0.15, 1, "minimum, reads full while running"),
+    pmos("M25", "tail_a", "RUN", "VDD", 0.15, 10, "long pair, tail 0.2 to 0.4 uA"),
+    pmos("M26", "tail_e", "RUN", "tail_a", 0.15, 10, "long pair, tail 0.2 to 0.4 uA"),
+    nmos("M27", "tail_e", "RUN", "VSS", 0.15, 1, "minimum, parks tail"),
+    pmos("M28", "empty_b", "ramp", "tail_e", 0.6, 1, "2:1 on M29, trip 25 mV"),
+    pmos("M29", "empty_a", "VSS", "tail_e", 0.3, 1, "2:1 on M29, trip 25 mV"),
+    nmos("M30", "empty_a", "empty_a", "VSS", 1, 4, "1:1 mirror, 2 mV match"),
+    nmos("M31", "empty_b", "empty_a", "VSS", 1, 4, "1:1 mirror, 2 mV match"),
+    nmos("M32", "empty_b", "RUN", "VSS", 0.15, 1, "minimum, reads full while running"),
     # empty output
-    pmos("M23", "empty_n", "empty_b", "VDD", 0.15, 10, "weak, trips at 0.25 V"),
-    nmos("M24", "empty_n", "empty_b", "VSS", 0.5, 1, "strong, trips at 0.25 V"),
-    pmos("M25", "EMPTY", "empty_n", "VDD", 0.3, 1, "drives gvw_rst and wire"),
-    nmos("M26", "EMPTY", "empty_n", "VSS", 0.3, 1, "drives gvw_rst and wire"),
+    pmos("M33", "empty_n", "empty_b", "VDD", 0.15, 10, "weak, trips at 0.25 V"),
+    nmos("M34", "empty_n", "empty_b", "VSS", 0.5, 1, "strong, trips at 0.25 V"),
+    pmos("M35", "EMPTY", "empty_n", "VDD", 0.3, 1, "drives gvw_rst and wire"),
+    nmos("M36", "EMPTY", "empty_n", "VSS", 0.3, 1, "drives gvw_rst and wire"),
     # wire loads
-    cpara("C2", "IBIAS", "5f", "about 40 um to Schmitt and detector"),
+    cpara("C2", "pbias", "5f", "about 40 um across block"),
     cpara("C3", "run_n", "5f", "about 40 um across block"),
-    cpara("C4", "schmitt_out", "2f", "short net"),
-    cpara("C5", "empty_b", "2f", "short net"),
+    cpara("C4", "ramp", "3f", "short net"),
+    cpara("C5", "trip", "3f", "short net"),
+    cpara("C6", "empty_b", "2f", "short net"),
 ]
 
 # RESET LATCH

@@ -131,7 +131,7 @@ The design departs from the architecture where a bench showed the plan wrong:
 - The OTA pair is a long channel (3.5/40 um, four 3.5/10 um NMOS in series, since the kit's models hold up to 10 um a device) rather than a medium-channel device. Its threshold near 0.2 V keeps its source low enough for the headroom rows at 0.95 V. A larger pair costs the loop its phase margin (R18).
 - The bipolar array is 32 and 256 units in a 16 x 18 grid, not 16 and 128, which cuts its share of the threshold's spread from 7.8 to 5.0 mV. The units then run at 3.5 nA, so G = R2/R1 is 9.33 and the VA capacitor is 1.0 pF (R18).
 - R_HYS is 58 kOhm, which gives about 30 mV of hysteresis with the comparator's and VREF's own parts (R21).
-- The timer capacitor is 0.81 pF (23.2 um square). A first cut at 0.75 pF gave 9.75 us at the fast corner.
+- The release timer compares its MIM ramp with the voltage on an rppd string fed from a copy of the same current, so the count is 16 R C and follows neither rhigh nor VDD. A Schmitt trigger squares the comparator's output into DONE. In the first cut the ramp ran straight into a Schmitt trigger, whose trip followed VDD, and the count moved by a factor of 3.2 between the fast and slow corners (R20).
 - Self-heating is off in every npn13G2 (about 22 uK at 3.5 nA), because its thermal nodes stopped cold runs.
 
 ## Layout

@@ -29,10 +29,13 @@ The whole circuit's hysteresis is 26.8 to 34.3 mV in the threshold bench. That b
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Delay with a fixed bias copy (us) | 19.9 | 33.9 | 13.7 |
-| Schmitt V+ (mV) | 576 | 607 | 604 |
-| EMPTY trip (mV) | 57.6 | 53.8 | 57.2 |
-| Discharge from V+ (ns) | 10.4 | 13.7 | 8.4 |
+| Delay with a fixed bias copy (us) | TT_DELAY | SLOW_DELAY | FAST_DELAY |
+| Trip level across the rppd string (mV) | TT_TRIP | SLOW_TRIP | FAST_TRIP |
+| Ramp overdrive at DONE (mV) | TT_OD | SLOW_OD | FAST_OD |
+| Ramp left when EMPTY rises (mV) | TT_RS | SLOW_RS | FAST_RS |
+| Discharge to 10 mV (ns) | TT_DS | SLOW_DS | FAST_DS |
+
+In 30 mismatch samples the delay spans SLOW_MC at the slow corner and FAST_MC at the fast corner. The trip level moves with the copy of I0 by about 15 mV (sigma), but the ramp current moves with it, so the delay does not.
 
 ## gvw_rst
 

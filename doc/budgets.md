@@ -36,6 +36,10 @@ At the slow corner, -40 C and 0.95 V, every device must keep its saturation marg
 
 VDDmin, the lowest supply at which VREF stays within 3 mV of its value at 1.2 V, must be under 0.92 V.
 
+## Release delay
+
+The delay must lie in 10 to 40 us from the rising crossing on any supply path, and our own rows keep 1 us at each end. After a step at the slow corner VREF's start-up overshoot holds CMP_OK low for about 17 us past the crossing, so the count there must stay under about 22 us. At the fast corner the count alone is the delay and must stay over 11 us. The count is 16 R C, from an rppd string and a MIM capacitor that span about 1.5 between those corners, so it is set near 16.5 us at the typical corner.
+
 ## Supply current
 
 The specification allows 4 uA. rhigh moves by plus 25% and minus 25% at the resistor corners, and the core's current with it, so the fast corner draws about 30% more than the typical.
@@ -47,3 +51,4 @@ The specification allows 4 uA. rhigh moves by plus 25% and minus 25% at the resi
 | Comparator | 0.40 uA |
 | Divider | 0.40 uA |
 | Start-up leg and REF_OK detector | 0.10 uA |
+| Timer, twelve copies of its 24 nA share | 0.29 uA |

@@ -23,7 +23,7 @@ The slow process at -40 C with the worst-case models is the specification's slow
 | Comparator trip offset (cmp_trip) | | -0.003 mV | 0.31 mV | 0.27 mV | -0.16 mV |
 | Comparator OUT with no bias (cmp_trip) | | 1.5% | 3.3% | 3.3% | 16.8% |
 | Divider, code 0 to 7 falling trips (divider_taps) | | 0.989 to 1.087 V | 0.989 to 1.087 V | 0.989 to 1.087 V | 0.989 to 1.087 V |
-| Timer delay with a fixed bias copy (timer_delay) | | 16.5 us | 12.0 us | 16.6 us | 28.0 us |
+| Timer delay with a fixed bias copy (timer_delay) | | 19.7 us | 13.5 us | 19.6 us | 14.4 us |
 | RST_N on the power-up ramp (rst_powerup) | at most 10% of VDD | 0.006% | 0.009% | 0.009% | 0.004% |
 
 ## At 0.95 V
@@ -39,4 +39,4 @@ Every block works at every crossing, and every figure that has a limit meets it.
 
 At slow_bcs the loop bench's operating point at 0.95 V lands in the reference's second state (VREF 0.615 V, the OTA's inputs 20.6 mV apart), so it has no phase margin to print. This is the low-supply state of review case R17, which exists at the cold corners below about 0.9 V on a rising supply. The headroom bench, which comes down from 1.2 V in a transient as a supply does, finds the reference regulating at 0.95 V there, within 1.04 mV of its value at 1.2 V. Rows of our own hold the state's upper end (low_supply_latch) and show that no supply path inside 1.14 to 1.32 V enters it (latch_paths), so no row is added for this crossing.
 
-The figures come from `make crossings` and a run of the headroom bench at the four crossings, on this revision's circuit (commit a392229).
+The figures come from `make crossings` and a run of the headroom bench at the four crossings, on the circuit of commit a392229. The timer's row comes from a run of its bench at the four crossings (`signoff sim crossings/galvoltwatch.toml timer_delay`) after the timer was rebuilt around its rppd trip level. The delay there stays inside the 13.2 to 21.6 us that the bench gives over the slow and fast corners' mismatch samples, because rppd and the MIM capacitor move little with temperature.

@@ -6,6 +6,6 @@ At the slow corner, -40 C, REF_OK rises only when a 50 us ramp reaches about 1.1
 
 ## Fix
 
-Not fixed yet. The release row is met on its bench, and the cycle bench counts from REF_OK, so no row fails. It stands in signoff/pending (ramp_release_slow) and is noted under case R5 of the design review. A timer threshold that does not scale with VDD, or a faster REF_OK at the slow corner, would take the margin back.
+The timer's trip no longer scales with VDD or with rhigh (note on the release delay after a step). On this revision the cycle bench releases 21.4 us after REF_OK at the slow corner.
 
-The figures come from the CI run (cycle, release and startup benches, schematic).
+The figures before the fix come from the CI run of its revision (cycle, release and startup benches, schematic); those after it from `signoff sim` runs on this revision with the drawn blocks extracted.
