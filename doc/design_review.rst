@@ -8,7 +8,7 @@ revision. R1 to R11 come from the first review of the plan and R12 to R16 from a
 second reading of it. R17 was found by a bench of the first cut, R18 to R24 by the
 review of the first cut, and R25 by the project's own layout rule script.
 
-Figures are from the CI run of this revision (``signoff run
+Figures are from the CI run of commit 1436e0b (``signoff run
 signoff/galvoltwatch.toml`` in ``.ci/run`` on a clean clone), with gvw_ref_core,
 gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks
 from their schematics, at the corners named. Status is one of: met (the covering run passes), open (listed
@@ -64,12 +64,12 @@ and its rule is kept in signoff/pending).
    * - R5
      - Release delay at slow, -40 C reaches 39 to 40 us against 40 us.
      - blocks release_delay
-     - Typical delay near 20 us from a 0.81 pF MIM and the core's 0.1 I copy, with
-       a long-channel Schmitt trigger.
+     - A count of 8 R C from a 0.97 pF MIM ramp and a 1.87 MOhm rppd string,
+       both fed from copies of the core's timer current, so that neither rhigh,
+       the core current nor VDD sets it (R20).
      - release bench at every corner
-     - met on the release bench: 10.54 (fast), 19.54 (tt), 34.19 us (slow);
-       the cycle bench at slow gives 38.4 us after REF_OK. Other supply cases
-       are open under R20
+     - met on the release bench: 13.34 (fast), 16.43 (tt), 20.34 us (slow);
+       the cycle bench at slow releases 20.1 us after the rising trip
    * - R6
      - The plan's mismatch budget left out the OTA load and the route of M1 and M2
        errors into Q1.
@@ -77,8 +77,8 @@ and its rule is kept in signoff/pending).
      - Budget redone by contributor and sized by Pelgrom's law (Offset budget of
        the falling threshold).
      - vth_fall_mc, 30 samples, against the budget's sigma
-     - open under R18: budget 8.20 mV for the drawn sizes, samples 9.93 to
-       10.64 mV; every sample in the window
+     - open under R18: budget 8.20 mV for the drawn sizes, samples 9.69 to
+       10.36 mV; every sample in the window
    * - R7
      - CI time: power-up and threshold runs of 2 to 3 min each would use most of
        the CI budget.
@@ -99,8 +99,8 @@ and its rule is kept in signoff/pending).
      - blocks assert_time at slow
      - 1 pF on VREF, VG decoupled to VDD, OTA tail at 1.25 I.
      - brownout bench at every corner, VREF's excursion printed
-     - open: assert time 1.14 to 1.20 us (met), but VREF moves 7.7 (slow) to
-       12.8 mV (fast) against the 5 mV of the brown-out budget (galvoltwatch budgets,
+     - open: assert time 1.14 to 1.20 us (met), but VREF moves 8.0 (slow) to
+       12.4 mV (fast) against the 5 mV of the brown-out budget (galvoltwatch budgets,
        Brown-out response)
    * - R10
      - Connecting the 2 pF test bus to VREF during a comparator step disturbs it,
@@ -192,8 +192,8 @@ and its rule is kept in signoff/pending).
        and was taken back.
      - vth_fall_mc and vth_fall_sigma at tt, slow and fast, 30 samples each,
        on the extracted core; the split at tt, 200 samples a group
-     - open: every one of the 90 samples in 1.0222 to 1.0780 V; sigma 9.93 (tt),
-       10.64 (slow) and 10.37 mV (fast) against 10 mV (signoff/pending)
+     - open: every one of the 90 samples in 1.0222 to 1.0781 V; sigma 9.98 (tt),
+       9.69 (slow) and 10.36 mV (fast) against 10 mV (signoff/pending)
    * - R19
      - Two of 30 power-up samples at the fast corner stopped with "timestep too
        small" in Q1's VBIC instance, at the moment CMP_OK rose slowly and the
@@ -215,11 +215,17 @@ and its rule is kept in signoff/pending).
      - Rows of our own for a step, a 3 ms ramp and a supply rising at 1 mV/us
        through the threshold, each 11 to 39 us. A timer that counts from CMP_OK
        alone was tried and taken back, since VREF's start-up overshoot at slow
-       pulls CMP_OK low again (note on the release delay after a step).
-     - release_step, release_ramp and release_hold at every corner
-     - open: 50.8 us after a step at slow, 9.29 us on a 3 ms ramp and 9.33 us
-       just above the threshold at fast (signoff/pending); the timer alone spans
-       29.4 to 38.5 us at slow and 12.6 to 15.0 us at fast in 30 samples
+       pulls CMP_OK low again. The timer was then rebuilt: a comparator trips
+       when its MIM ramp passes the voltage of an rppd string fed from a copy of
+       the same current, so the count is 8 R C and spans about 1.5 between the
+       fast and slow corners (note on the release delay after a step).
+     - release_step, release_ramp and release_hold at every corner; the
+       timer's block bench and the step at slow in 30 samples
+     - met: 22.41 to 37.11 us after a step, 13.29 to 20.48 us on a 3 ms ramp
+       and just above the threshold; 35.98 to 37.82 us after a step at slow in
+       30 samples, and the timer alone 19.58 to 21.23 us at slow and 13.07 to
+       13.83 us at fast in 30 samples (``signoff sim`` runs, note on the
+       release delay after a step)
    * - R21
      - Hysteresis reached 37.1 mV at slow and -40 C, within 3 mV of 40 mV, and
        grows with the trim code.
@@ -232,9 +238,9 @@ and its rule is kept in signoff/pending).
      - threshold bench (row hysteresis, and the split printed as
        hyst_divider_mv, hyst_comparator_mv, hyst_vref_mv); trim_hyst at codes
        0, 4 and 7 (row trim_hysteresis)
-     - met: 26.8 to 34.3 mV at code 4 over the corners and temperatures, of
-       which the divider gives 16.7 to 21.6, the comparator 5.0 to 7.9 and
-       VREF's move 2.7 to 7.2 mV; 24.2 to 33.3 mV over codes 0, 4 and 7
+     - met: 26.7 to 30.4 mV at code 4 over the corners and temperatures, of
+       which the divider gives 16.6 to 21.9, the comparator 5.0 to 7.9 and
+       VREF's move 2.6 to 3.4 mV; 24.1 to 33.2 mV over codes 0, 4 and 7
    * - R22
      - The VDDmin sweep's operating point converged only through the transient
        fallback.
@@ -254,11 +260,12 @@ and its rule is kept in signoff/pending).
        core-minutes.
      - degrades the 30 min target
      - Threshold bench shortened from 180 to 150 us, the VDDmin sweep a 305 us
-       ramp, and no run that crawls through the power-up (R19). A 50 ns step in
-       the power-up bench gave the same figure in two thirds of the time, but was
-       not kept, since a longer step stopped the ramp bench at the crossing.
+       ramp, no run that crawls through the power-up (R19), the power-up bench
+       ending at 80 us and the KLU solver. A 50 ns power-up step, reltol 1e-4
+       and trtol 7 each stopped a run on a too-small step and were not kept (the
+       README lists each attempt).
      - CI wall time and each bench's core-minutes in the README
-     - open: 2481 s, with 307 core-minutes in the circuit's configuration
+     - open: 2400 s, with 294 core-minutes in the circuit's configuration
        (signoff/pending)
    * - R25
      - The kit's LU.b check passes the 288-unit bipolar array, since it counts

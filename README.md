@@ -1,8 +1,8 @@
 # galvoltwatch
 
-galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio on IHP SG13G2, designed at transistor level. It holds RST_N low while the supply it runs from is below a falling threshold of 1.045 V (trim code 4), and releases it about 20 us after the supply has risen above a rising threshold about 30 mV higher. A Banba reference on 32 and 256 npn13G2 units and its five-transistor error OTA make VREF = 0.50 V, an rhigh divider with eight trim taps feeds a two-stage comparator, and a reset latch with a starved MIM ramp sets the release delay. It draws 2.4 uA at 1.2 V and 27 C.
+galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio on IHP SG13G2, designed at transistor level. It holds RST_N low while the supply it runs from is below a falling threshold of 1.045 V (trim code 4), and releases it about 16 us after the supply has risen above a rising threshold about 30 mV higher. A Banba reference on 32 and 256 npn13G2 units and its five-transistor error OTA make VREF = 0.50 V, an rhigh divider with eight trim taps feeds a two-stage comparator, and a reset latch with a starved MIM ramp, compared against an rppd trip level, sets the release delay. It draws 2.7 uA at 1.2 V and 27 C.
 
-In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit. The threshold holds the window in every mismatch sample at every corner, but its spread is just over the 10 mV that our own rows allow, and the release delay misses its own rows in three supply cases (signoff/pending). The self-test sequencer, the test-bus switch and the model come later.
+In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit. The threshold holds the window in every mismatch sample at every corner, but its spread at the fast corner is just over the 10 mV that our own rows allow (signoff/pending). The release delay holds 11 to 39 us after a step, on a slow ramp and with the supply just above the rising threshold. The self-test sequencer, the test-bus switch and the model come later.
 
 ## Block diagram
 
@@ -34,23 +34,23 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Falling threshold, code 4 | 1.00 to 1.09 V | 1.0456 to 1.0503 V | 1.0431 to 1.0496 V | 1.0461 to 1.0567 V | threshold, -40/27/85 C |
+| Falling threshold, code 4 | 1.00 to 1.09 V | 1.0457 to 1.0504 V | 1.0471 to 1.0519 V | 1.0461 to 1.0568 V | threshold, -40/27/85 C |
 | Rising threshold, code 4 | at most 1.13 V | 1.0790 V | 1.0812 V | 1.0835 V | threshold, -40/27/85 C |
-| Hysteresis, code 4 | 20 to 40 mV | 28.7 to 29.0 mV | 31.6 to 34.3 mV | 26.8 to 28.1 mV | threshold, -40/27/85 C |
-| Hysteresis, codes 0, 4 and 7 (own row) | 20 to 40 mV | 25.1 to 32.4 mV | 26.5 to 33.3 mV | 24.2 to 30.7 mV | trim_hyst |
+| Hysteresis, code 4 | 20 to 40 mV | 28.6 to 28.9 mV | 29.3 to 30.4 mV | 26.7 to 28.1 mV | threshold, -40/27/85 C |
+| Hysteresis, codes 0, 4 and 7 (own row) | 20 to 40 mV | 24.9 to 31.6 mV | 26.5 to 33.2 mV | 24.1 to 30.6 mV | trim_hyst |
 | Assert time, 1.2 to 0.95 V in 1 us | at most 2 us | 1.18 us | 1.20 us | 1.14 us | brownout |
-| Release delay, 10 mV/us crossing | 10 to 40 us | 19.54 us | 34.19 us | 10.54 us | release |
-| Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 30.86 us | **50.83 us** | 20.40 us | release_step |
-| Release delay, 3 ms ramp (own row) | 11 to 39 us | 17.92 us | 32.98 us | **9.29 us** | release_ramp |
-| Release delay, supply just above the rising threshold (own row) | 11 to 39 us | 18.07 us | 33.45 us | **9.33 us** | release_hold |
-| RST_N during the 0 to 1.32 V ramp | at most 10% of VDD | 0.194% | 0.163% | 0.216% | powerup |
-| Supply current, 1.2 V, 27 C | at most 4 uA | 2.39 uA | 1.90 uA | 3.22 uA | supply |
+| Release delay, 10 mV/us crossing | 10 to 40 us | 16.43 us | 20.34 us | 13.34 us | release |
+| Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 27.72 us | 37.11 us | 22.41 us | release_step |
+| Release delay, 3 ms ramp (own row) | 11 to 39 us | 16.51 us | 20.48 us | 13.29 us | release_ramp |
+| Release delay, supply just above the rising threshold (own row) | 11 to 39 us | 16.51 us | 20.48 us | 13.29 us | release_hold |
+| RST_N during the 0 to 1.32 V ramp | at most 10% of VDD | 0.194% | 0.163% | 0.217% | powerup |
+| Supply current, 1.2 V, 27 C | at most 4 uA | 2.65 uA | 2.10 uA | 3.58 uA | supply |
 | Whole cycle, events right | 5 of 5 | 5 | 5 | 5 | cycle |
 | Reference loop phase margin | at least 45 deg | 61.7 deg | 50.9 deg | 69.2 deg | refloop |
 | Reference settling after a 1 us step | at most 20 us | 13.7 us | 18.2 us | 14.7 us | startup |
-| Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0222 to 1.0664 V | 1.0247 to 1.0649 V | 1.0306 to 1.0780 V | threshold |
-| Its sigma (own row) | at most 10 mV | 9.93 mV | **10.64 mV** | **10.37 mV** | threshold |
-| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.200% | 0.170% | 0.222% | powerup |
+| Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0222 to 1.0670 V | 1.0248 to 1.0650 V | 1.0307 to 1.0781 V | threshold |
+| Its sigma (own row) | at most 10 mV | 9.98 mV | 9.69 mV | **10.36 mV** | threshold |
+| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.200% | 0.169% | 0.224% | powerup |
 | Reference change, 1.2 to 0.95 V supply, -40 C | at most 3 mV | | 0.60 mV | | headroom |
 | Comparator trip change, 1.2 to 0.95 V supply, -40 C | at most 2 mV | | 0.015 mV | | headroom |
 | Lowest supply with VREF within 3 mV (own row) | at most 0.92 V | | 0.894 V | | vddmin |
@@ -60,7 +60,7 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 | Time in that state, supply inside 1.14 to 1.32 V (own row) | 0 us | 0 | 0 | 0 | latch_paths |
 | LU.b and wide-metal spacing counts, three layouts (own rows) | 0 | 0 | | | rules |
 
-Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of this revision (`.ci/run` on a clean clone of commit a392229, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst.
+Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 1436e0b, whose circuit and benches this revision keeps (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst.
 
 Each drawn block also has a configuration of its own, which passes DRC (the kit's KLayout deck), LVS (Magic and netgen) and one row on the extracted block alone, in the same CI run:
 
@@ -99,22 +99,33 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make split` | the reference's threshold spread split by device group, at the typical corner |
 | `make budget` | the Pelgrom offset budget |
 
-CI (`.ci/run`) installs what it uses, netlists and draws everything from source, runs `make test`, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 2481 s (CI run of commit a392229), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took 2361 s of it for 307 core-minutes of simulation, and the three drawn blocks' configurations (DRC, LVS, extraction and their rows) about 40 s together.
+CI (`.ci/run`) installs what it uses, netlists and draws everything from source, runs `make test`, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 2400 s (CI run of commit 1436e0b), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took about 2360 s of it (2274 s for its rows, with 294 core-minutes of simulation, and 80 s for its planted fault), and the three drawn blocks' configurations (DRC, LVS, extraction and their rows) about 50 s together.
 
 | Bench | Runs | Core-minutes | Wall minutes |
 |---|---|---|---|
-| threshold | 99 | 105.0 | 14.0 |
-| powerup | 93 | 101.4 | 13.1 |
-| dwell | 18 | 41.5 | 7.2 |
-| trim_hyst | 9 | 10.4 | 2.2 |
-| graze | 6 | 10.4 | 3.2 |
-| cycle | 3 | 8.0 | 2.9 |
-| release_ramp | 3 | 7.3 | 2.6 |
-| supply, release, release_step, brownout, release_hold | 3 each | 15.5 | 1.1 to 1.8 each |
-| startup, latch_paths, lowlatch, headroom, startup_offset, latch, vddmin, refloop | 1 to 3 each | 7.3 | under 1 each |
+| threshold | 99 | 111.0 | 14.8 |
+| powerup | 93 | 81.0 | 10.5 |
+| dwell | 18 | 41.8 | 7.3 |
+| graze | 6 | 10.4 | 3.1 |
+| trim_hyst | 9 | 9.7 | 2.0 |
+| cycle | 3 | 8.6 | 3.1 |
+| release_ramp | 3 | 7.8 | 2.8 |
+| supply, release, brownout, release_step, release_hold | 3 each | 15.8 | 1.1 to 1.5 each |
+| startup, lowlatch, latch_paths, headroom, startup_offset, latch, vddmin, refloop | 1 to 3 each | 7.3 | under 1 each |
 | vbe_spread, rules | 30 and 1 | 0.1 | under 0.1 |
 
-A bench's core-minutes are the sum of its runs' times from the deck's start to its log's end, and its wall minutes from its first start to its last end, all with 8 runs sharing the cores (run folders of the CI run). The 90 mismatch runs of the threshold and power-up benches take two thirds of the total. Their time goes into the accuracy that their steps need: the threshold bench at a 500 ns step in place of 100 ns took as long and gave the same trips, and the ramp bench stopped at the threshold crossing with 1 us steps.
+A bench's core-minutes are the sum of its runs' times from the deck's start to its log's end, and its wall minutes from its first start to its last end, all with 8 runs sharing the cores (run folders of the CI run). The 90 mismatch runs of the threshold and power-up benches take two thirds of the total, and about half of each threshold run goes into the reference's start-up before the sweeps begin (48 s of a 91 s run at tt, timed by hand on one deck).
+
+These were tried against the CI time, each on its own bench and corner before a CI run:
+
+| Change | Result |
+|---|---|
+| reltol 1e-4 with the default trtol | all three threshold runs at the fast corner stopped on a too-small step in a VBIC unit of the core; not kept |
+| power-up bench at a 50 ns step | the same figures in about 80% of the time, but one of 30 samples at the slow corner stopped on a too-small step at the release; not kept |
+| trtol 7 | a quarter faster on one threshold deck with the same trips, but one of 30 power-up samples at the slow corner stopped on a too-small step at the release; not kept |
+| power-up bench ending at 80 us in place of 110 us | kept: 81 core-minutes against 101 |
+| KLU in place of the sparse solver | kept: 191 s against 226 s on one threshold deck run side by side with the same trips, though the threshold bench took 111 core-minutes in CI against 105 before |
+| shorter release_step and release_hold runs | kept, a few core-minutes |
 
 ## Design notes
 

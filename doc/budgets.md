@@ -51,4 +51,4 @@ The specification allows 4 uA. rhigh moves by plus 25% and minus 25% at the resi
 | Comparator | 0.40 uA |
 | Divider | 0.40 uA |
 | Start-up leg and REF_OK detector | 0.10 uA |
-| Timer, twelve copies of its 24 nA share | 0.29 uA |
+| Timer copies of its 24 nA share, and the reset latch | 0.24 uA |

@@ -6,6 +6,6 @@ At the slow corner, -40 C, REF_OK rises only when a 50 us ramp reaches about 1.1
 
 ## Fix
 
-The timer's trip no longer scales with VDD or with rhigh (note on the release delay after a step). On this revision the cycle bench releases 21.4 us after REF_OK at the slow corner.
+The timer's trip no longer scales with VDD or with rhigh (note on the release delay after a step). In the CI run of commit 1436e0b the cycle bench releases 21.5 us after REF_OK and 20.1 us after the rising trip at the slow corner, against 38.3 us after REF_OK before.
 
-The figures before the fix come from the CI run of its revision (cycle, release and startup benches, schematic); those after it from `signoff sim` runs on this revision with the drawn blocks extracted.
+The figures before the fix come from the CI run of its revision (cycle, release and startup benches, schematic), and those after it from the CI run named above, with the drawn blocks extracted.

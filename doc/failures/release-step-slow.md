@@ -12,17 +12,17 @@ The old timer's block bench, with a fixed bias copy in place of the core's, gave
 
 ## Fix
 
-The count no longer depends on the core current, on rhigh or on VDD. The timer copies the core's current I0 twice, I0/2 into the 0.97 pF ramp capacitor and 8 I0 into a 0.94 MOhm rppd string, and a PMOS-input comparator trips when the ramp passes the string's voltage. The delay is then 16 R C. rppd moves by 1.22 between its corners and by 170 ppm/K, against 1.67 and -2300 ppm/K for rhigh, so the count spans only about 1.5 between the fast and slow corners, and the trip level (0.15 to 0.32 V) does not follow VDD. A Schmitt trigger after the comparator squares its output into DONE, and RUN low holds the comparator in its counting state, so a short reset pulse cannot leave DONE high.
+The count no longer depends on the core current, on rhigh or on VDD. The timer copies the core's current I0 twice, I0/2 into the 0.97 pF ramp capacitor and 4 I0 into a 1.87 MOhm rppd string, and a PMOS-input comparator trips when the ramp passes the string's voltage. The delay is then 8 R C. rppd moves by 1.22 between its corners and by 170 ppm/K, against 1.67 and -2300 ppm/K for rhigh, so the count spans only about 1.5 between the fast and slow corners, and the trip level (0.15 to 0.32 V) does not follow VDD. A Schmitt trigger after the comparator squares its output into DONE, and RUN low holds the comparator in its counting state, so a short reset pulse cannot leave DONE high.
 
-The shorter count leaves room at the slow corner for the reference's start-up. There VREF still overshoots to 0.68 V after a step, and CMP_OK rises for the last time 16.6 us after the crossing; the count then runs 20 us.
+The shorter count leaves room at the slow corner for the reference's start-up. There VREF still overshoots to 0.68 V after a step, and CMP_OK rises for the last time 16.6 us after the crossing; the count then runs 20.5 us.
 
-| Case | fast | tt | slow |
+| Release delay (us) | fast | tt | slow |
 |---|---|---|---|
-| release bench, 10 mV/us crossing | 13.3 | 16.4 | 20.1 |
-| 1 us step from 0 V | 22.1 | 27.4 | 36.7 |
-| 3 ms ramp | 13.1 | 16.2 | 20.1 |
-| 1 mV/us through the rising threshold | 13.1 | | 20.1 |
+| release bench, 10 mV/us crossing | 13.34 | 16.43 | 20.34 |
+| 1 us step from 0 V | 22.41 | 27.72 | 37.11 |
+| 3 ms ramp | 13.29 | 16.51 | 20.48 |
+| 1 mV/us through the rising threshold | 13.29 | 16.51 | 20.48 |
 
-In 30 mismatch samples the step at the slow corner gives 35.7 to 37.4 us (sigma 0.35 us). The timer's block bench gives 19.5 to 21.3 us at the slow corner (sigma 0.35 us) and 12.9 to 13.6 us at the fast corner (sigma 0.15 us).
+In 30 mismatch samples the step at the slow corner gives 35.98 to 37.82 us (sigma 0.44 us). The timer's block bench gives 19.58 to 21.23 us at the slow corner (sigma 0.43 us) and 13.07 to 13.83 us at the fast corner (sigma 0.17 us).
 
-The figures before the fix come from `signoff sim` runs of the release_step and release_hold benches on the schematics and from the CI run of commit a392229 on the extracted core. Those after it come from `signoff sim` runs of the release, release_step, release_ramp, release_hold and timer_delay benches on this revision, with the drawn blocks extracted, made while the timer was designed.
+The figures before the fix come from `signoff sim` runs of the release_step and release_hold benches on the schematics and from the CI run of commit a392229 on the extracted core. The table after it comes from the CI run of commit 1436e0b, with the drawn blocks extracted. The mismatch figures come from `signoff sim` runs of the release_step bench (with trtol 7, which moved the nominal slow figure by less than 0.001 us) and of the timer_delay bench on that commit's circuit, made while the timer was designed.
