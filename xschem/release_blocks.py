@@ -120,7 +120,7 @@ TIMER = [
     pmos("M6", "trip", "pbias", "VDD", 4, 10, "4 I0 through the rppd string, 8 times the ramp", ng=4),
     # ramp and trip level
     cmim("C1", "ramp", "VSS", RAMP_SIDE, RAMP_SIDE, "delay 8 R C, I0 cancels"),
-    nmos("M7", "ramp", "run_n", "VSS", 0.5, 0.13, "L 0.13 leaks least hot, empties in 10 ns"),
+    nmos("M7", "ramp", "run_n", "VSS", 0.5, 0.13, "L 0.13 leaks least hot, empties in 15 ns"),
     *[rppd(f"R{index + 1}", f"trip_{index}" if index else "trip",
            f"trip_{index + 1}" if index < TRIP_PIECES - 1 else "VSS",
            0.5, TRIP_PIECE_LENGTH, "rppd, 170 ppm/K, 1.22 between corners")
@@ -141,16 +141,16 @@ TIMER = [
     # Schmitt trigger, squares the second stage into DONE
     pmos("M19", "schmitt_p", "second", "VDD", 0.5, 0.5, "drives gvw_rst and wire"),
     pmos("M20", "DONE", "second", "schmitt_p", 0.5, 0.5, "drives gvw_rst and wire"),
-    pmos("M21", "VSS", "DONE", "schmitt_p", 0.3, 0.5, "feedback, about 0.1 V of hysteresis"),
+    pmos("M21", "VSS", "DONE", "schmitt_p", 0.3, 0.5, "Schmitt feedback"),
     nmos("M22", "schmitt_n", "second", "VSS", 0.3, 0.5, "drives gvw_rst and wire"),
     nmos("M23", "DONE", "second", "schmitt_n", 0.3, 0.5, "drives gvw_rst and wire"),
-    nmos("M24", "VDD", "DONE", "schmitt_n", 0.3, 0.5, "feedback, about 0.1 V of hysteresis"),
+    nmos("M24", "VDD", "DONE", "schmitt_n", 0.3, 0.5, "Schmitt feedback"),
     # empty detector
     pmos("M25", "tail_a", "RUN", "VDD", 0.15, 10, "long pair, tail 0.2 to 0.4 uA"),
     pmos("M26", "tail_e", "RUN", "tail_a", 0.15, 10, "long pair, tail 0.2 to 0.4 uA"),
     nmos("M27", "tail_e", "RUN", "VSS", 0.15, 1, "minimum, parks tail"),
-    pmos("M28", "empty_b", "ramp", "tail_e", 0.6, 1, "2:1 on M29, trip 25 mV"),
-    pmos("M29", "empty_a", "VSS", "tail_e", 0.3, 1, "2:1 on M29, trip 25 mV"),
+    pmos("M28", "empty_b", "ramp", "tail_e", 0.6, 1, "2:1 on M29, trip near 25 mV by design"),
+    pmos("M29", "empty_a", "VSS", "tail_e", 0.3, 1, "2:1 on M29, trip near 25 mV by design"),
     nmos("M30", "empty_a", "empty_a", "VSS", 1, 4, "1:1 mirror, 2 mV match"),
     nmos("M31", "empty_b", "empty_a", "VSS", 1, 4, "1:1 mirror, 2 mV match"),
     nmos("M32", "empty_b", "RUN", "VSS", 0.15, 1, "minimum, reads full while running"),
