@@ -3,7 +3,7 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-BLOCKS := gvw_ref_core gvw_ota gvw_startup gvw_divider gvw_cmp gvw_timer gvw_rst
+BLOCKS := gvw_ref_core gvw_ota gvw_startup gvw_divider gvw_cmp gvw_timer gvw_rst gvw_atb
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 CONFIG := signoff/galvoltwatch.toml
 PYTHON ?= python3
@@ -18,7 +18,8 @@ export KLAYOUT_PATH
 all: netlist gds
 
 # NETLISTS
-netlist: $(NETLISTS)
+# The top level runs the sequencer in d_cosim from its Verilator build.
+netlist: $(NETLISTS) build/seq/gvw_seq.so
 
 # Several xschem runs that start at once need their own undo store, and an
 # old netlist is removed first because xschem exits 0 when it fails.
@@ -29,6 +30,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# vlnggen names the library after a source ending in .v, so it gets a copy.
+build/seq/gvw_seq.so: rtl/gvw_seq.sv
+	@rm -rf build/seq && mkdir -p build/seq
+	cp rtl/gvw_seq.sv build/seq/gvw_seq.v
+	cd build/seq && ngspice vlnggen gvw_seq.v >vlnggen.log 2>&1
+	@test -s $@ || { cat build/seq/vlnggen.log; echo "vlnggen wrote no library for gvw_seq"; exit 1; }
 
 # LAYOUTS
 # Each script draws its block from the kit's PCells and writes the GDS named by
@@ -59,7 +67,7 @@ cycle: netlist
 	signoff sim $(CONFIG) cycle --corner tt
 
 # Block benches at the three corners; no row reads them, so they gate nothing.
-BLOCK_BENCHES := cmp_trip cmp_delay divider_taps timer_delay rst_powerup
+BLOCK_BENCHES := cmp_trip cmp_delay divider_taps timer_delay rst_powerup atb_switch
 blocks: netlist
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt,slow,fast --samples 0 --out build/blocks
 
@@ -78,11 +86,14 @@ crossings: netlist gds
 split: netlist
 	$(PYTHON) model/mismatch_split.py --corner tt --samples 200 --jobs 8 --out build/split
 
-# The datasheet's waveform plot, from the cycle bench at the typical corner.
+# The datasheet's plots, from the run folders of a whole sign-off run (RUN, as
+# `make signoff` or CI leaves them) and a run of the dip bench at the typical corner.
+RUN ?= build/signoff/galvoltwatch
 plots: netlist
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	signoff sim $(CONFIG) cycle --corner tt --out build/plots
-	$(PYTHON) doc/plot_cycle.py build/plots/spec/cycle/tt/cycle_waves.txt doc/cycle_tt.png
+	signoff sim $(CONFIG) dips --corner tt --at width=0.2u,2u,10u -j 3 --out build/plots
+	$(PYTHON) doc/plot_datasheet.py $(RUN)/spec --dips build/plots/spec --out doc
+	$(PYTHON) doc/plot_cycle.py $(RUN)/spec/cycle/tt/cycle_waves.txt doc/cycle_tt.png
 
 signoff: netlist
 	signoff run $(CONFIG)

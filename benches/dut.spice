@@ -1,5 +1,5 @@
 * DEVICE UNDER TEST AT TRIM CODE 4
-xdut vdd 0 rst_n trim0 trim1 trim2 galvoltwatch
+xdut vdd 0 rst_n trim0 trim1 trim2 0 0 pass fail atb galvoltwatch
 rtrim0 trim0 0 10k
 rtrim1 trim1 0 10k
 rtrim2 trim2 vdd 10k

@@ -7,7 +7,7 @@ galvoltwatch hysteresis at a trim code
 .param fall = {1.045 + 0.014*(code - 4)}
 
 * DEVICE UNDER TEST
-xdut vdd 0 rst_n trim0 trim1 trim2 galvoltwatch
+xdut vdd 0 rst_n trim0 trim1 trim2 0 0 pass fail atb galvoltwatch
 etrim0 trim0 0 vdd 0 {bit0}
 etrim1 trim1 0 vdd 0 {bit1}
 etrim2 trim2 0 vdd 0 {bit2}

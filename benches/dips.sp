@@ -1,0 +1,38 @@
+galvoltwatch reset response to supply dips of one width and six depths
+.include spice/galvoltwatch.spice
+.include benches/dut.spice
+
+* SUPPLY
+* Released at {vdd} by 40 us, then a dip every 60 us to each bottom in turn,
+* with 100 ns edges and {width} at the bottom.
+.param width=1u
+.param t1=50u t2=110u t3=170u t4=230u t5=290u t6=350u
+vsupply supply 0 pwl(0 0 10u {vdd}
++ {t1} {vdd} {t1+0.1u} 1.10 {t1+0.1u+width} 1.10 {t1+0.2u+width} {vdd}
++ {t2} {vdd} {t2+0.1u} 1.06 {t2+0.1u+width} 1.06 {t2+0.2u+width} {vdd}
++ {t3} {vdd} {t3+0.1u} 1.03 {t3+0.1u+width} 1.03 {t3+0.2u+width} {vdd}
++ {t4} {vdd} {t4+0.1u} 1.00 {t4+0.1u+width} 1.00 {t4+0.2u+width} {vdd}
++ {t5} {vdd} {t5+0.1u} 0.90 {t5+0.1u+width} 0.90 {t5+0.2u+width} {vdd}
++ {t6} {vdd} {t6+0.1u} 0.70 {t6+0.1u+width} 0.70 {t6+0.2u+width} {vdd})
+rsupply supply vdd 10
+
+.control
+save v(vdd) v(rst_n)
+tran 20n 410u
+
+* Time with RST_N under half VDD in the 60 us after each dip starts.
+let low = 1e6*(v(rst_n) lt 0.5*v(vdd))
+meas tran low_110 integ low from=50u to=110u
+meas tran low_106 integ low from=110u to=170u
+meas tran low_103 integ low from=170u to=230u
+meas tran low_100 integ low from=230u to=290u
+meas tran low_090 integ low from=290u to=350u
+meas tran low_070 integ low from=350u to=410u
+echo "low_us_1p10 = $&low_110"
+echo "low_us_1p06 = $&low_106"
+echo "low_us_1p03 = $&low_103"
+echo "low_us_1p00 = $&low_100"
+echo "low_us_0p90 = $&low_090"
+echo "low_us_0p70 = $&low_070"
+.endc
+.end

@@ -26,7 +26,33 @@ In this revision the reference core, the error OTA and the comparator are drawn 
 | VSS | supply | ground |
 | RST_N | output | low while VDD is below the threshold or the reference is not settled; drives one standard-cell input and its wire |
 | TRIM0 to TRIM2 | input | threshold trim, 14 mV a code; code 4 (TRIM2 high) is the untrimmed middle |
-| ST, CLK, PASS, FAIL, ATB | (not built) | self-test; the CLK source must keep running while RST_N is low and must not be reset by RST_N, or a self-test can hold the system in reset for good |
+| ST | input | self-test request, asynchronous; a rising edge starts a test, and the test bus stays on until ST falls |
+| CLK | input | 1 MHz self-test clock; its source must keep running while RST_N is low and must not be reset by RST_N, or a self-test can hold the system in reset for good |
+| PASS, FAIL | output | self-test result, held until the next test or until REF_OK falls |
+| ATB | analog output | VREF through the test-bus switch while ATB_EN is high, for a load of up to 2 pF; hi-impedance otherwise |
+
+## Self-test
+
+The sequencer gvw_seq (rtl/gvw_seq.sv) runs the self-test on CLK with the system held in reset. It is reset while REF_OK is low and never by RST_N, so its own hold on the reset latch does not clear its result. ST and CMP_OK pass two-stage synchronisers, and a test starts on a rising ST seen after reset.
+
+| CLK rise after ST rises | Event |
+|---|---|
+| 3 | TEST_HOLD rises and sets the reset latch, so RST_N is low for the whole test; PASS and FAIL clear |
+| 4 to 11 | TEST_EN routes the low test tap TLO to the comparator; CMP_OK must read low |
+| 12 to 19 | TEST_SEL selects the high test tap THI; CMP_OK must read high |
+| 20 | TEST_EN falls and ATB_EN rises, so 2 pF on ATB never meets VREF during a comparator step |
+| 27 | PASS, or FAIL if either step read wrong |
+| 3 after ST falls | ATB_EN falls; TEST_HOLD falls 2 rises later, and RST_N returns after a full release delay |
+
+VREF on ATB needs time to settle with the test bus loaded, because VREF is R3 (about 2 MOhm) with its capacitor: with 2 pF it is within 1 mV about 50 us after ATB_EN rises, so ST should stay high for at least 80 us. Other cases:
+
+| Case | Outputs |
+|---|---|
+| ST falls before the result | the test runs to its result; ATB_EN falls one rise after PASS or FAIL, and TEST_HOLD 2 rises later |
+| CLK stops during a test | every output holds, so TEST_HOLD and RST_N stay asserted until CLK returns (the test then resumes) or REF_OK falls |
+| REF_OK falls during a test | every output clears at once, without a clock; the reset latch is set by REF_OK itself |
+| Brown-out during a test | RST_N is already low; once the test ends, the latch stays set until the supply is back above the rising threshold and releases a full delay later |
+| ST raised again within 3 cycles of its fall | ignored; the earlier result stays |
 
 ## Results
 
@@ -142,7 +168,7 @@ The design departs from the architecture where a bench showed the plan wrong:
 - The OTA pair is a long channel (3.5/40 um, four 3.5/10 um NMOS in series, since the kit's models hold up to 10 um a device) rather than a medium-channel device. Its threshold near 0.2 V keeps its source low enough for the headroom rows at 0.95 V. A larger pair costs the loop its phase margin (R18).
 - The bipolar array is 32 and 256 units in a 16 x 18 grid, not 16 and 128, which cuts its share of the threshold's spread from 7.8 to 5.0 mV. The units then run at 3.5 nA, so G = R2/R1 is 9.33 and the VA capacitor is 1.0 pF (R18).
 - R_HYS is 58 kOhm, which gives about 30 mV of hysteresis with the comparator's and VREF's own parts (R21).
-- The release timer compares its MIM ramp with the voltage on an rppd string fed from a copy of the same current, so the count is 16 R C and follows neither rhigh nor VDD. A Schmitt trigger squares the comparator's output into DONE. In the first cut the ramp ran straight into a Schmitt trigger, whose trip followed VDD, and the count moved by a factor of 3.2 between the fast and slow corners (R20).
+- The release timer compares its MIM ramp with the voltage on an rppd string fed from a copy of the same current, so the count is 8 R C and follows neither rhigh nor VDD. A Schmitt trigger squares the comparator's output into DONE. In the first cut the ramp ran straight into a Schmitt trigger, whose trip followed VDD, and the count moved by a factor of 3.2 between the fast and slow corners (R20).
 - Self-heating is off in every npn13G2 (about 22 uK at 3.5 nA), because its thermal nodes stopped cold runs.
 
 ## Layout

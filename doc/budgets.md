@@ -38,7 +38,7 @@ VDDmin, the lowest supply at which VREF stays within 3 mV of its value at 1.2 V,
 
 ## Release delay
 
-The delay must lie in 10 to 40 us from the rising crossing on any supply path, and our own rows keep 1 us at each end. After a step at the slow corner VREF's start-up overshoot holds CMP_OK low for about 17 us past the crossing, so the count there must stay under about 22 us. At the fast corner the count alone is the delay and must stay over 11 us. The count is 16 R C, from an rppd string and a MIM capacitor that span about 1.5 between those corners, so it is set near 16.5 us at the typical corner.
+The delay must lie in 10 to 40 us from the rising crossing on any supply path, and our own rows keep 1 us at each end. After a step at the slow corner VREF's start-up overshoot holds CMP_OK low for about 17 us past the crossing, so the count there must stay under about 22 us. At the fast corner the count alone is the delay and must stay over 11 us. The count is 8 R C, from an rppd string and a MIM capacitor that span about 1.5 between those corners, so it is set near 16.5 us at the typical corner.
 
 ## Supply current
 
