@@ -92,7 +92,8 @@ RUN ?= build/signoff/galvoltwatch
 plots: netlist
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	signoff sim $(CONFIG) dips --corner tt --at width=0.2u,2u,10u -j 3 --out build/plots
-	$(PYTHON) doc/plot_datasheet.py $(RUN)/spec --dips build/plots/spec --out doc
+	$(PYTHON) doc/plot_datasheet.py $(RUN)/spec --dips build/plots/spec \
+	  --flow $(RUN)/spec/flow/tt/reports/ihp-sg13g2/gvw_seq/base --out doc
 	$(PYTHON) doc/plot_cycle.py $(RUN)/spec/cycle/tt/cycle_waves.txt doc/cycle_tt.png
 
 signoff: netlist

@@ -157,14 +157,14 @@ def plot_release(spec, output):
 def plot_dips(spec, output):
     depths = {"1p10": 1.10, "1p06": 1.06, "1p03": 1.03, "1p00": 1.00, "0p90": 0.90, "0p70": 0.70}
     plt, figure, axis = _figure()
-    runs = sorted(Path(spec, "dips").iterdir()) if Path(spec, "dips").is_dir() else []
+    runs = [run for run in Path(spec, "dips").iterdir() if run.is_dir()] if Path(spec, "dips").is_dir() else []
     if not runs:
         raise FileNotFoundError(f"{spec}/dips: no runs")
-    for run in runs:
-        corner, changes, sample = parse_folder(run.name)
+    widths = {run: parse_folder(run.name)[1].get("width", "1u") for run in runs}
+    for run in sorted(runs, key=lambda run: float(widths[run].rstrip("u"))):
         figures = read_figures(run / "run.log")
         points = [(bottom, figures[f"low_us_{key}"]) for key, bottom in depths.items()]
-        axis.plot(*zip(*points), "o-", label=f"{changes.get('width', '1u')} at the bottom")
+        axis.plot(*zip(*points), "o-", label=f"{widths[run].rstrip('u')} us at the bottom")
     axis.set_xlabel("dip bottom (V)")
     axis.set_ylabel("RST_N low (us)")
     axis.grid(alpha=0.3)
@@ -200,10 +200,21 @@ def plot_selftest(waves, output):
     _save(plt, figure, output, "the selftest bench at the typical corner")
 
 
+def plot_sequencer_layout(image, output):
+    """The flow's own picture of the routed sequencer, reduced for the datasheet."""
+    import matplotlib.image
+    pixels = matplotlib.image.imread(image)
+    plt, figure, axis = _figure(4, 4)
+    axis.imshow(pixels)
+    axis.set_axis_off()
+    _save(plt, figure, output, "the OpenROAD flow's final_all picture of gvw_seq")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", help="spec folder of a run of signoff/galvoltwatch.toml")
     parser.add_argument("--dips", required=True, help="spec folder of a run of the dips bench")
+    parser.add_argument("--flow", required=True, help="reports folder of a run of the flow bench")
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -212,6 +223,7 @@ def main(argv=None):
     plot_release(args.spec, out / "release_delay.png")
     plot_dips(args.dips, out / "dips.png")
     plot_selftest(Path(args.spec) / "selftest" / "tt" / "selftest_waves.txt", out / "selftest_tt.png")
+    plot_sequencer_layout(Path(args.flow) / "final_all.webp.png", out / "layout_gvw_seq.png")
     return 0
 
 

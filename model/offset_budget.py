@@ -62,6 +62,7 @@ class Design:
     cmp_load_gm_ratio: float = 0.4
     divider_top: tuple = (1.0, 1049.8)           # total drawn area above the code-4 tap
     divider_bottom: tuple = (1.0, 963.2)         # and below it
+    thermal_voltage_mv: float = THERMAL_VOLTAGE_MV
     extras: dict = field(default_factory=dict)
 
     @property
@@ -93,7 +94,7 @@ class Design:
 def contributions(design):
     """Threshold sigma in mV of each contributor, as (name, rule, sigma_mv)."""
     d = design
-    vt = THERMAL_VOLTAGE_MV
+    vt = d.thermal_voltage_mv
     rows = []
 
     s1, s8 = hbt_bank_sigma(d.q1_units), hbt_bank_sigma(d.q8_units)

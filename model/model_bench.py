@@ -1,0 +1,278 @@
+#!/usr/bin/env python3
+"""Model bench: the threshold model from block simulations at one corner, against the whole circuit."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import offset_budget as budget  # noqa: E402
+import threshold_model as model  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches"
+
+VTRIP = 1.045              # supply of the block decks, the design's falling threshold
+RAMP_SPAN = 0.030          # whole-circuit ramp, each side of the model's threshold
+RAMP_RATE = 2000.0         # V/s, as in the threshold bench
+NOISE_GRID = {"points": 20, "fstart": 1, "fstop": "1g"}
+DRAWS = 100000
+SEED = 20240611
+RHIGH_RATIO = (0.9, 1.1)   # rhigh noise against 4kTR before .noise is trusted
+REGULATION_MV = 2.0        # largest VA - VB of a regulated reference
+
+
+class BenchError(Exception):
+    pass
+
+
+# NGSPICE
+def render(template, **values):
+    text = (DECKS / template).read_text()
+    for name, value in values.items():
+        text = text.replace(f"<<{name}>>", str(value))
+    left = re.findall(r"<<\w+>>", text)
+    if left:
+        raise BenchError(f"{template}: nothing given for {', '.join(sorted(set(left)))}")
+    return text
+
+
+def simulate(folder, name, text, sparse=False):
+    """Runs one deck with ngspice -b and returns its log; any failure raises."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice stopped with code {done.returncode} on {deck}")
+    failed = model.failures(log)
+    if failed:
+        raise BenchError(f"{deck}: {failed[0]}")
+    if f"model bench: {name} done" not in log:
+        raise BenchError(f"{deck} did not reach its end")
+    if sparse and ("Using SPARSE 1.3" not in log or "Using KLU" in log):
+        raise BenchError(f"{deck} did not run on the sparse solver")
+    return log
+
+
+def gm_over_id(name, instance, found, model_name):
+    """Control lines that set a vector to the mean gm/Id of some devices."""
+    lines = [f"let {name} = 0"]
+    for device, _, _ in found:
+        path = f"@n.{instance}.{device}.n{model_name}"
+        lines.append(f"let {name} = {name} + abs({path}[gm]/{path}[ids])")
+    lines += [f"let {name} = {name}/{len(found)}", f"print {name}"]
+    return "\n".join(lines)
+
+
+# CORNER
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def window(limits):
+    """The falling threshold's window at trim code 4, from the locked limits."""
+    with open(limits, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    for row in rows:
+        if row.get("name") == "vth_fall":
+            return float(row["min"]), float(row["max"])
+    raise BenchError(f"{limits} has no vth_fall row")
+
+
+def top_level(source, folder):
+    """The top level with $ROOT written out, and the kit's standard cells if it uses any."""
+    text = Path(source).read_text().replace("$ROOT", str(ROOT))
+    if re.search(r"\bsg13g2_\w+_\d\b", text):
+        cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        text = f'.include "{cells}"\n' + text
+    path = folder / "top.spice"
+    path.write_text(text)
+    return path
+
+
+# BLOCKS
+def blocks(env, folder, netlist):
+    common = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"], "dir": folder, **NOISE_GRID}
+    ota_pair = model.devices(netlist, "gvw_ota", "sg13_lv_nmos", "INP", widest=True)
+    ota_load = model.devices(netlist, "gvw_ota", "sg13_lv_pmos", "lgate")
+    mirror = model.devices(netlist, "gvw_ref_core", "sg13_lv_pmos", "VG", widest=True)
+    reference_gm = "\n".join([gm_over_id("gmid_ota_pair", "xota", ota_pair, "sg13_lv_nmos"),
+                              gm_over_id("gmid_ota_load", "xota", ota_load, "sg13_lv_pmos"),
+                              gm_over_id("gmid_mirror", "xcore", mirror, "sg13_lv_pmos")])
+
+    decks = {
+        "reference": (render("model_reference.sp", vtrip=VTRIP, gm_over_id=reference_gm, **common), True),
+        "resistors": (render("model_resistors.sp", **common), False),
+        "rhigh": (render("model_rhigh.sp", temp=env["SIGNOFF_TEMP"], **common), True),
+    }
+    with ThreadPoolExecutor(2) as pool:
+        logs = dict(zip(decks, pool.map(lambda item: simulate(folder, item[0], *item[1]), decks.items())))
+
+    figures = {}
+    for name in ["vref_v", "vbe1_v", "vq8_v", "vb_v", "ota_offset_mv", "gate_drop_v", "ib_cmp_a", "vref_ota_v",
+                 "gmid_ota_pair", "gmid_ota_load", "gmid_mirror"]:
+        figures[name] = model.figure(logs["reference"], name)
+    for name in ["r1_ohm", "r2a_ohm", "r2b_ohm", "r3_ohm"]:
+        figures[name] = model.figure(logs["resistors"], name)
+    figures["rhigh_noise_ratio"] = model.figure(logs["rhigh"], "rhigh_noise_ratio")
+    if abs(figures["ota_offset_mv"]) > REGULATION_MV or not 0.3 < figures["gate_drop_v"] < 0.8:
+        raise BenchError(f"the reference is off regulation: VA - VB {figures['ota_offset_mv']:.2f} mV, "
+                         f"gate drop {figures['gate_drop_v']:.3f} V")
+    if not RHIGH_RATIO[0] <= figures["rhigh_noise_ratio"] <= RHIGH_RATIO[1]:
+        raise BenchError(f"rhigh noise is {figures['rhigh_noise_ratio']:.3f} times 4kTR, so .noise is not trusted")
+
+    cmp_pair = model.devices(netlist, "gvw_cmp", "sg13_lv_nmos", "INP")
+    cmp_load = model.devices(netlist, "gvw_cmp", "sg13_lv_pmos", "mirror", widest=True)
+    path_gm = "\n".join([gm_over_id("gmid_cmp_pair", "xcmp", cmp_pair, "sg13_lv_nmos"),
+                         gm_over_id("gmid_cmp_load", "xcmp", cmp_load, "sg13_lv_pmos")])
+    log = simulate(folder, "path", render("model_path.sp", vtrip=VTRIP, vref=f"{figures['vref_v']:.9g}",
+                                          ibias=f"{abs(figures['ib_cmp_a']):.6g}", gm_over_id=path_gm, **common), True)
+    for name in ["vtrip_path", "k4", "tap_v", "stage1_v", "stage1_alone_v", "gmid_cmp_pair", "gmid_cmp_load"]:
+        figures[name] = model.figure(log, name)
+    figures["cmp_pair_um2"] = sum(width * length for _, width, length in cmp_pair)
+    figures["cmp_load_um2"] = sum(width * length for _, width, length in cmp_load) / 2
+    return figures
+
+
+def corner_of(figures, temp_c):
+    return model.Corner(
+        vbe1=figures["vbe1_v"], dvbe=figures["vbe1_v"] - figures["vq8_v"], ota_offset=figures["vbe1_v"] - figures["vb_v"],
+        r1=figures["r1_ohm"], r2=figures["r2b_ohm"], r3=figures["r3_ohm"], vref_sim=figures["vref_v"],
+        cmp_offset=figures["tap_v"] - figures["vref_v"], k4=figures["k4"], temp_c=temp_c)
+
+
+def pelgrom_sigma(corner, figures):
+    """The offset budget's Pelgrom total, with this corner's operating point."""
+    design = budget.Design(
+        vref=corner.vref, vbe1=corner.vbe1, dvbe_mv=1000 * corner.dvbe, gain_g=corner.gain_g, k4=corner.k4,
+        ota_load_gm_ratio=figures["gmid_ota_load"] / figures["gmid_ota_pair"], mirror_gm_id=figures["gmid_mirror"],
+        cmp_load_gm_ratio=figures["gmid_cmp_load"] / figures["gmid_cmp_pair"],
+        thermal_voltage_mv=model.thermal_voltage_mv(corner.temp_c))
+    return budget.total(budget.contributions(design))
+
+
+def noise(folder, corner):
+    """Threshold noise in V rms (reference, divider and comparator, comparator alone) and the band's edge.
+
+    Each density is referred to the threshold at its own frequency and summed
+    from the grid's start up to the noise bandwidth of the comparator's first
+    stage taken as one pole."""
+    f_ref, vref_density = model.read_table(folder / "vref_noise.txt")
+    f_supply, from_supply = model.read_table(folder / "gain_supply.txt")
+    f_alone, alone = model.read_table(folder / "gain_alone.txt")
+    f_path, path_density = model.read_table(folder / "path_noise.txt")
+    f_cmp, cmp_density = model.read_table(folder / "cmp_noise.txt")
+    frequency = model.same_grid(f_ref, f_supply, f_alone, f_path, f_cmp)
+    upper = math.pi / 2 * model.bandwidth(frequency, alone)
+    reference = model.rms(frequency, vref_density / corner.k4, upper)
+    path = model.rms(frequency, path_density / from_supply, upper)
+    comparator = model.rms(frequency, cmp_density / alone / corner.k4, upper)
+    return reference, path, comparator, upper
+
+
+# WHOLE CIRCUIT
+def whole(env, folder, top, vth_model):
+    vdd = float(env["SIGNOFF_VDD"])
+    start = min(vth_model + RAMP_SPAN, vdd)
+    stop = vth_model - RAMP_SPAN
+    end = 30e-6 + (start - stop) / RAMP_RATE
+    text = render("model_whole.sp", header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], top=top,
+                  vdd=f"{vdd:g}", vstart=f"{start:.5f}", vstop=f"{stop:.5f}", tend=f"{end * 1e6:.3f}u")
+    log = simulate(folder, "whole", text)
+    trip = model.figure(log, "whole_vth_fall_v")
+    if model.figure(log, "hys_at_trip_v") > 0.1 * vdd:
+        raise BenchError("HYS was high at the whole circuit's falling trip")
+    return trip
+
+
+def run(args):
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"]).resolve()
+    temp_c = float(env["SIGNOFF_TEMP"])
+    low, high = window(args.limits)
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    top = top_level(args.top, folder)
+
+    figures = blocks(env, folder, netlist)
+    corner = corner_of(figures, temp_c)
+    gains = corner.gains()
+    cmp_sigma = model.comparator_sigma_mv(figures["cmp_pair_um2"], figures["cmp_load_um2"],
+                                          figures["gmid_cmp_load"] / figures["gmid_cmp_pair"])
+    rows = model.contributions(corner, cmp_sigma)
+    sigma_mv = model.total(rows)
+    draws = model.monte_carlo(corner, rows, DRAWS, SEED)
+    reference, path, comparator, band = noise(folder, corner)
+    vth = corner.vth_fall
+    trip = whole(env, folder, top, vth)
+
+    printed = {
+        "vth_fall_v": vth,
+        "whole_vth_fall_v": trip,
+        "error_mv": model.error_mv(vth, trip),
+        "sigma_mv": sigma_mv,
+        "sigma_pelgrom_mv": pelgrom_sigma(corner, figures),
+        "yield_pct": model.yield_pct(draws, low, high),
+        "yield_normal_pct": model.normal_yield_pct(vth, sigma_mv / 1000, low, high),
+        "mc_mean_v": float(draws.mean()),
+        "noise_mv": 1000 * math.hypot(reference, path),
+        "noise_ref_mv": 1000 * reference,
+        "noise_divider_mv": 1000 * math.sqrt(max(path ** 2 - comparator ** 2, 0.0)),
+        "noise_cmp_mv": 1000 * comparator,
+        "noise_band_khz": band / 1000,
+        "rhigh_noise_ratio": figures["rhigh_noise_ratio"],
+        "vref_v": corner.vref,
+        "vbg_v": corner.bandgap,
+        "vbe1_v": corner.vbe1,
+        "dvbe_mv": 1000 * corner.dvbe,
+        "gain_g": corner.gain_g,
+        "r3_r2": corner.r3_r2,
+        "mirror_error_pct": 100 * corner.mirror_error,
+        "k4": corner.k4,
+        "ota_offset_mv": 1000 * corner.ota_offset,
+        "cmp_offset_mv": 1000 * corner.cmp_offset,
+        "gain_ota": gains["ota"],
+        "gain_ota_sim": (figures["vref_v"] - figures["vref_ota_v"]) / 1e-3 / corner.k4,
+        "gain_hbt": gains["hbt"],
+        "gain_cmp": gains["cmp"],
+        "shift_ota_mv": -1000 * corner.ota_offset * gains["ota"],
+        "shift_cmp_mv": 1000 * corner.cmp_offset * gains["cmp"],
+        "gmid_mirror": figures["gmid_mirror"],
+        "gm_ratio_ota_load": figures["gmid_ota_load"] / figures["gmid_ota_pair"],
+        "gm_ratio_cmp_load": figures["gmid_cmp_load"] / figures["gmid_cmp_pair"],
+    }
+    for name, _, sigma, _ in rows:
+        printed[f"sigma_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}_mv"] = sigma
+    return printed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top", default=str(ROOT / "spice/galvoltwatch.spice"), help="top-level netlist")
+    parser.add_argument("--limits", default=str(ROOT / "signoff/galvoltwatch.limits.toml"))
+    args = parser.parse_args(argv)
+    try:
+        printed = run(args)
+    except (BenchError, ValueError, KeyError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in printed.items():
+        if not math.isfinite(value):
+            print(f"model bench failed: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,22 +2,24 @@
 
 galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio on IHP SG13G2, designed at transistor level. It holds RST_N low while the supply it runs from is below a falling threshold of 1.045 V (trim code 4), and releases it about 16 us after the supply has risen above a rising threshold about 30 mV higher. A Banba reference on 32 and 256 npn13G2 units and its five-transistor error OTA make VREF = 0.50 V, an rhigh divider with eight trim taps feeds a two-stage comparator, and a reset latch with a starved MIM ramp, compared against an rppd trip level, sets the release delay. It draws 2.7 uA at 1.2 V and 27 C.
 
-In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit. The threshold holds the window in every mismatch sample at every corner, but its spread at the fast corner is just over the 10 mV that our own rows allow (signoff/pending). The release delay holds 11 to 39 us after a step, on a slow ramp and with the supply just above the rising threshold. The self-test sequencer, the test-bus switch and the model come later.
+In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit. The self-test is built: the sequencer gvw_seq in SystemVerilog runs in ngspice through d_cosim from its Verilator build, steps the comparator across two test taps with the system held in reset, and puts VREF on ATB through the T-switch gvw_atb. A Python model of the threshold (doc/model.md) takes its parameters from block simulations at each corner. The datasheet is doc/datasheet.md. The threshold holds the window in every mismatch sample at every corner, but its spread at the fast corner is just over the 10 mV that our own rows allow (signoff/pending).
 
 ## Block diagram
 
 ```
   VDD ──► gvw_divider (TRIM0 to TRIM2) ──TAP──────────┐
-              ▲ HYS from gvw_rst                      ▼
+              ▲ HYS from gvw_rst  ▲ TEST_EN, TEST_SEL ▼
                                 ┌──VREF───────────► gvw_cmp ──CMP_OK──┐
                                 │                                     ▼
   gvw_ota ◄──VA, VB── gvw_ref_core ──IB_TMR──► gvw_timer ◄──RUN──── gvw_rst ──► RST_N
-     │  VG ──────────►  ▲   │ IB_SU              └──DONE, EMPTY──►  ▲
-     │  MIR             │   ▼                                       │
-     └───────────► gvw_startup ──REF_OK─────────────────────────────┘
-                (pulls VG down until the core conducts)
+     │  VG ──────────►  ▲   │ IB_SU              └──DONE, EMPTY──►  ▲  ▲ TEST_HOLD
+     │  MIR             │   ▼                                       │  │
+     └───────────► gvw_startup ──REF_OK─────────────────────────────┘  │
+                (pulls VG down until the core conducts)                │
+  ST, CLK ──► gvw_seq (REF_OK, CMP_OK) ──TEST_EN, TEST_SEL, TEST_HOLD──┘
+                 │ ATB_EN          └──► PASS, FAIL
+  VREF ──► gvw_atb ──► ATB
 ```
-
 ## Pins
 
 | Pin | Direction | Function |
@@ -100,7 +102,7 @@ The mismatch split of doc/offset_budget.md and the block benches of doc/block_be
 
 ![The whole cycle at the typical corner](doc/cycle_tt.png)
 
-The plot shows the cycle bench at the typical corner (made by `make plots`, which runs the bench and doc/plot_cycle.py): the 0 to 1.32 V ramp in 50 us, release, the fall to 0.95 V at 120 us, recovery and the power-down from 185 us. CMP_OK reads high for a while at the start of the ramp, when the starved reference is still below the tap, and REF_OK holds the reset through it.
+The plot shows the cycle bench at the typical corner (doc/plot_cycle.py, run by `make plots` on the cycle bench's waveforms from a whole sign-off run): the 0 to 1.32 V ramp in 50 us, release, the fall to 0.95 V at 120 us, recovery and the power-down from 185 us. CMP_OK reads high for a while at the start of the ramp, when the starved reference is still below the tap, and REF_OK holds the reset through it.
 
 ## Running it
 
@@ -111,7 +113,7 @@ make cycle    # netlists the schematics and runs the whole-cycle bench at the ty
 make test     # installs the Python packages and runs the tests of the Python code
 ```
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with xschem, ngspice, KLayout, Magic, netgen and the IHP SG13G2 kit under PDK_ROOT (/opt/pdk). Only a last line of SIGNOFF PASS is signed off. This revision's verdict is SIGNOFF OPEN: what is not met or not built yet stands in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with xschem, ngspice (with vlnggen), Verilator, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts (FLOW_HOME, /opt/orfs/flow), KLayout, Magic, netgen and the IHP SG13G2 kit under PDK_ROOT (/opt/pdk). Only a last line of SIGNOFF PASS is signed off. This revision's verdict is SIGNOFF OPEN: what is not met or not built yet stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -124,6 +126,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md) |
 | `make split` | the reference's threshold spread split by device group, at the typical corner |
 | `make budget` | the Pelgrom offset budget |
+| `make plots` | the datasheet's plots, from the run folders of `make signoff` and a run of the dip bench |
 
 CI (`.ci/run`) installs what it uses, netlists and draws everything from source, runs `make test`, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 2400 s (CI run of commit 1436e0b), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took about 2360 s of it (2274 s for its rows, with 294 core-minutes of simulation, and 80 s for its planted fault), and the three drawn blocks' configurations (DRC, LVS, extraction and their rows) about 50 s together.
 
@@ -191,12 +194,15 @@ Each drawn block is a KLayout script under layout/ that places the kit's PCells 
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf blocks; gvw_hbt_array, gvw_divider, gvw_timer and gvw_rst are typed out by the scripts beside them |
+| xschem/ | leaf blocks; gvw_hbt_array, gvw_divider, gvw_timer, gvw_rst and gvw_atb are typed out by the scripts beside them |
 | layout/ | the three drawn blocks' KLayout scripts and the rule script |
-| spice/galvoltwatch.spice | hand-written top level |
-| benches/ | ngspice decks, one a bench |
+| spice/galvoltwatch.spice | hand-written top level, with the sequencer in d_cosim |
+| rtl/ | gvw_seq, the self-test sequencer |
+| verif/ | the sequencer's Verilator bench and Icarus reset test |
+| flow/ | the sequencer through OpenROAD-flow-scripts |
+| benches/ | ngspice decks, one a bench, and the model bench's deck templates |
 | signoff/ | sign-off configurations (the circuit and the three drawn blocks), locked limits (copied by `make lock`) and the pending list |
 | crossings/ | the configuration of `make crossings`, outside CI |
-| model/ | the Pelgrom offset budget and the simulated split of the spread |
-| tests/ | pytest tests of the Python code; tests/faults/ holds the planted faults |
-| doc/ | engineering notes |
+| model/ | the threshold model and its bench, the Pelgrom offset budget and the simulated split of the spread |
+| tests/ | pytest tests of the Python code and their inputs; tests/faults/ holds the planted faults |
+| doc/ | the datasheet, engineering notes and the plot scripts |

@@ -1,0 +1,81 @@
+# Threshold model
+
+The model computes the falling threshold at trim code 4 from figures that block simulations give at one corner, and sets it against the whole circuit's trip at the same corner. It is written in model/threshold_model.py and run by the model bench (model/model_bench.py), which signoff starts once a corner with the cells from the same netlist as every other row, gvw_ref_core, gvw_ota and gvw_cmp from their extracted layouts.
+
+## Equations
+
+The core forces VA and VB together through the OTA, so with the OTA's offset Vos = VA - VB
+
+    VBG  = VBE1 + G dVBE - (1 + G) Vos,   G = R2/R1
+    VREF = (R3/R2) VBG (1 + e)
+    Vth  = (VREF + Vcmp) / k4
+
+where e is what VREF holds beyond (R3/R2) VBG (the copy error of M3 and the voltage coefficient of the strings), Vcmp is the comparator's offset at the trip and k4 is the code-4 tap ratio with HYS low. Each source of spread then reaches the threshold through a gain that follows from the same terms:
+
+| Source | Gain to the threshold |
+|---|---|
+| OTA offset, Q1's VBE | (1 + G) (R3/R2) (1 + e) / k4 |
+| dVBE (Q8's VBE) | G (R3/R2) (1 + e) / k4 |
+| VREF, relative (M3, the core's rhigh) | VREF / k4 |
+| Comparator offset | 1 / k4 |
+| Either half of the divider, relative | (1 - k4) Vth |
+
+## Where each term comes from
+
+Each deck is written by the bench into the corner's run folder from a template in benches/model_*.sp and includes the corner's header and netlist.
+
+| Term | Deck | How |
+|---|---|---|
+| VBE1, dVBE, Vos, VREF | model_reference.sp | operating point of gvw_ref_core, gvw_ota and gvw_startup at 1.045 V with stand-in loads on the bias outputs, as in the refloop bench |
+| OTA gain, simulated | model_reference.sp | a second operating point with 1 mV in series with the OTA's positive input |
+| gm/Id of the OTA pair and load and of M1 to M3 | model_reference.sp | operating point, mean over the devices of each group |
+| R1, R2A, R2B, R3 | model_resistors.sp | gvw_ref_core alone at 10 mV, mirror off, VQ8 held at 0 V through its hierarchical name |
+| k4, Vcmp, gm/Id of the comparator | model_path.sp | gvw_divider and gvw_cmp with VREF and the comparator's bias current from the reference deck as ideal sources, the divider's supply swept for the trip |
+| Comparator pair and load areas | netlist | W L summed over the devices on INP, and over the load devices on the mirror gate, halved for one side |
+| Whole-circuit trip | model_whole.sp | the top level at code 4, settled at the corner's supply as in the threshold bench, then 2 mV/us from 30 mV above the model's threshold to 30 mV below it |
+
+The block decks run at 1.045 V, the design's threshold, because the threshold is by definition the supply at which the trip happens.
+
+## Spread
+
+The reference's groups take their spread from the split by simulation in the offset budget (typical corner, 200 samples a group, drawn sizes). Each group's figure is carried to the corner by the ratio of its gain there to its gain at the budget's typical design, and the bipolar units also by the thermal voltage. The comparator and the divider are not in the split, so they take Pelgrom's law with the kit's coefficients, the comparator's load weighted by its gm/Id over the pair's from the operating point. The bench also prints the offset budget's all-Pelgrom total with the corner's operating point (sigma_pelgrom_mv) for comparison.
+
+The yield is a Monte Carlo of the equation above with 100,000 draws and a fixed seed: VREF, the comparator's offset and k4 are each drawn from the sum of their contributors, and the share inside the specification's 1.00 to 1.09 V window is printed. The normal-law yield for the same mean and sigma is printed beside it as a check.
+
+## Noise
+
+The noise is an estimate from .noise and must be read as one. The header's KLU solver refuses .noise, so every deck with a noise analysis sets `.option sparse`, and the bench fails unless the log shows the sparse solver. Before any noise figure is trusted, one rhigh unit alone with no bias current is run through .noise and its density is compared with 4kTR at the corner's temperature (rhigh_noise_ratio, 1.000 at every corner in the runs below; the bench fails outside 0.9 to 1.1).
+
+Three densities are referred to the threshold at each frequency: VREF's over k4, the divider and comparator together at the comparator's first stage over the gain from the divider's supply to that node, and the comparator alone at a second copy driven from a noiseless source. They are summed in power from 1 Hz up to the noise bandwidth of the comparator's first stage taken as one pole, pi/2 times its 3 dB bandwidth (180 to 420 kHz over the corners). A crossing is decided at the first stage, so noise above its bandwidth does not move the trip. The small-signal gain at the exact trip also peaks near 0.8 MHz, which we read as the second stage, held at its own switching point by the linearisation, feeding back through M5's gate-drain capacitance. In a real crossing that stage slews through its switching point in nanoseconds, so the band ends below the peak. Flicker noise below 1 Hz is left out. It would move the threshold over seconds, as a drift of the offset rather than as noise on one crossing.
+
+VREF's own noise dominates. Its pole (R3 of 2.1 MOhm with the 1 pF VREF capacitor, about 75 kHz by hand) holds it within 0.06 mV of its value over the whole grid up to 1 GHz (0.87, 0.90 and 0.82 mV at tt, slow and fast).
+
+## Figures
+
+From `signoff sim` of the model bench at the three corners, one run a corner, on the extracted gvw_ref_core, gvw_ota and gvw_cmp of commit 85ccf48's layouts and the schematics of the other cells, with the six-pin top level of that commit.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Model threshold (vth_fall_v) | 1.0492 V | 1.0505 V | 1.0599 V |
+| Whole circuit, same corner | 1.0459 V | 1.0471 V | 1.0568 V |
+| Difference (error_mv) | 3.35 mV | 3.38 mV | 3.14 mV |
+| Sigma, split and Pelgrom (sigma_mv) | 9.69 mV | 9.18 mV | 10.20 mV |
+| Sigma, all Pelgrom | 8.59 mV | 8.11 mV | 9.21 mV |
+| Monte Carlo yield (yield_pct) | 99.999% | 99.999% | 99.833% |
+| Threshold noise, estimate (noise_mv) | 0.89 mV | 0.91 mV | 0.78 mV |
+| of which VREF, divider, comparator | 0.86, 0.16, 0.19 mV | 0.89, 0.13, 0.14 mV | 0.76, 0.09, 0.12 mV |
+| Noise band | 420 kHz | 235 kHz | 182 kHz |
+| VREF | 0.5020 V | 0.5027 V | 0.5068 V |
+| G | 9.330 | 9.333 | 9.228 |
+| k4 | 0.47841 | 0.47840 | 0.47843 |
+| OTA offset Vos | -0.094 mV | -0.143 mV | -0.644 mV |
+| Comparator offset Vcmp | 0.001 mV | -0.167 mV | 0.327 mV |
+| OTA gain, equation and simulated | 10.50, 11.56 | 10.51, 11.57 | 10.46, 11.43 |
+
+The model sits 3.1 to 3.4 mV above the whole circuit at every corner. Two parts of that are known at the typical corner. The whole circuit's trip is taken on a 2 mV/us ramp, and the threshold bench allows about 0.5 us of comparator delay, which lowers a trip by about 1 mV. VREF also reads 0.5014 V in the whole circuit just before the trip (a run of the same circuit and supply ramp saved at 43 us, with the supply at 1.050 V) against 0.5020 V in the reference deck, which is 1.2 mV at the threshold. The rest is not split. The simulated OTA gain is 10% above the equation's because VBE1 also falls with the core's current when the offset moves the PTAT current. The fast corner's yield is under the 99.9% of its stretch row, because its mean is 10.7 mV above the typical corner's and its sigma is 10.2 mV, close to the 1.0577 V mean and 10.36 mV sigma of the whole circuit's mismatch samples there.
+
+The run times a corner were 63 to 106 s on a shared machine, 12 to 25 s for the block decks and 49 to 81 s for the whole circuit, most of it in the reference's start-up before the ramp.
+
+## Planted fault
+
+tests/faults/gvw_ref_core_r1_short.patch draws both pieces of R1 20 um short in layout/gvw_ref_core.py. G rises to 10.70 and VREF to 0.540 V, and the model's threshold reads 1.129 V at the typical corner and 1.156 V at the fast corner, against 1.126 V and 1.153 V for the whole circuit, so the model_threshold row fails while model_agree still holds. At the slow corner the faulted circuit never releases at 1.14 V (HYS stays high and the rising threshold is above the supply), so the whole-circuit deck finds no falling trip and the bench fails there.
