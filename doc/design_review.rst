@@ -6,9 +6,10 @@ at the worst corner. Each fault below has its failing case, its severity, the fi
 that the design carries, the bench or run that covers it, and its status in this
 revision. R1 to R11 come from the first review of the plan and R12 to R16 from a
 second reading of it. R17 was found by a bench of the first cut, R18 to R24 by the
-review of the first cut, and R25 by the project's own layout rule script.
+review of the first cut, R25 by the project's own layout rule script, and R26 by
+the test-bus switch's own bench.
 
-Figures are from the CI run of commit 1436e0b (``signoff run
+Figures are from the CI run of commit 25758b2 (``signoff run
 signoff/galvoltwatch.toml`` in ``.ci/run`` on a clean clone), with gvw_ref_core,
 gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks
 from their schematics, at the corners named. Status is one of: met (the covering run passes), open (listed
@@ -59,8 +60,10 @@ and its rule is kept in signoff/pending).
      - degrades margin
      - G = 9.0 (R1 two units, R2A and R2B 18 units each), and 9.33 since the
        array doubled and its units run at half the current (R18).
-     - threshold bench at -40, 27 and 85 C; the model bench is not built
-     - met: 4.7 mV over temperature at the typical corner
+     - threshold bench at -40, 27 and 85 C; model bench, which fits G from the
+       core's resistors at each corner
+     - met: 4.7 mV over temperature at the typical corner; the model's G is 9.33
+       at tt
    * - R5
      - Release delay at slow, -40 C reaches 39 to 40 us against 40 us.
      - blocks release_delay
@@ -78,7 +81,7 @@ and its rule is kept in signoff/pending).
        the falling threshold).
      - vth_fall_mc, 30 samples, against the budget's sigma
      - open under R18: budget 8.20 mV for the drawn sizes, samples 9.69 to
-       10.36 mV; every sample in the window
+       10.35 mV, the model 9.18 to 10.20 mV; every sample in the window
    * - R7
      - CI time: power-up and threshold runs of 2 to 3 min each would use most of
        the CI budget.
@@ -89,10 +92,12 @@ and its rule is kept in signoff/pending).
    * - R8
      - Self-test forcing CMP_OK high hides a brown-out during the test.
      - blocks assert_time during self-test
-     - TEST_HOLD sets the reset latch for the whole test (pin in gvw_rst, tied
-       low until the sequencer exists).
-     - self-test bench with a fall during the test
-     - not built
+     - TEST_HOLD sets the reset latch for the whole test; gvw_seq is reset by
+       REF_OK, not RST_N.
+     - self-test bench with a fall to 0.95 V during the test that lasts past its
+       end, every corner (row selftest_brownout)
+     - met: RST_N under 3 mV throughout, and released 13.7 to 21.5 us after the
+       supply's return
    * - R9
      - During the 1 us fall VG's coupling and M3's drain capacitance sag VREF, so
        the overdrive at 0.95 V shrinks and RST_N is late at slow.
@@ -100,15 +105,17 @@ and its rule is kept in signoff/pending).
      - 1 pF on VREF, VG decoupled to VDD, OTA tail at 1.25 I.
      - brownout bench at every corner, VREF's excursion printed
      - open: assert time 1.14 to 1.20 us (met), but VREF moves 8.0 (slow) to
-       12.4 mV (fast) against the 5 mV of the brown-out budget (galvoltwatch budgets,
+       12.5 mV (fast) against the 5 mV of the brown-out budget (galvoltwatch budgets,
        Brown-out response)
    * - R10
      - Connecting the 2 pF test bus to VREF during a comparator step disturbs it,
        so a good part fails the test.
      - blocks selftest
      - ATB_EN only after both comparator steps, through a T-switch.
-     - self-test bench with 2 pF on ATB
-     - not built
+     - self-test bench with 2 pF on ATB, every corner (rows selftest and
+       selftest_bus); logic bench, ATB_EN never high with TEST_EN
+     - met: PASS at 26.5 cycles at every corner; the comparator's steps
+       kick VREF by about 10 mV, and it recovers before ATB_EN rises
    * - R11
      - A dip grazing the threshold gives CMP_OK a pulse of a few ns, and a gated
        RST_N pulses with it and returns with no delay.
@@ -154,16 +161,18 @@ and its rule is kept in signoff/pending).
      - blocks the self-test's purpose
      - ATB_EN and TEST_HOLD stay high until ST falls, and the bench checks that
        ATB settles to the undisturbed VREF.
-     - self-test bench
-     - not built; the rule is kept in signoff/pending
+     - self-test bench, ST held 80 us after ATB_EN rises (row selftest_bus)
+     - met: ATB within 0.002 to 0.117 mV of VREF before the test
    * - R16
      - If CLK comes from logic that RST_N resets, a self-test stops its own clock
        and holds the system in reset at a healthy supply.
      - blocks recovery
      - A requirement on the CLK pin: its source keeps running while RST_N is low
        and is not reset by RST_N (README, pins).
-     - logic bench with CLK stopped during a test
-     - not built; the requirement is stated with the pin
+     - logic bench with CLK stopped during a test (outputs hold, TEST_HOLD
+       high, REF_OK still clears them)
+     - met in the logic bench (4007 checks, none failed); the requirement is
+       stated with the pin
    * - R17
      - At slow, -40 C the reference has a second stable state below about 0.98 V
        on a rising supply (entered at 0.81 V on a falling one): VG near VSS,
@@ -276,6 +285,17 @@ and its rule is kept in signoff/pending).
      - Two contacted ptap strips across the array, symmetric about its centre.
      - the project's rule script (rows layout_lu_b and layout_rules)
      - met: no area over 20 um (the farthest at 19.4 um)
+   * - R26
+     - The plan's T-switch grounds its middle node while off, so the VREF-side
+       NMOS has 0.5 V across it at VGS = 0 and leaked 3.2 nA out of VREF at the
+       fast corner, 85 C, which is 5 mV off VREF and 10 mV off the threshold.
+       Once that was fixed, gate tunnelling of the NMOS gates at VDD put 0.4 nA
+       into VREF while the switch was on.
+     - degrades the threshold in normal operation
+     - The middle node is held at VDD while off, the NMOS devices are
+       0.3/0.13 um and the PMOS devices 0.3/2 um (gvw_atb, failure note).
+     - atb_switch block bench at the three corners; self-test bench
+     - met: 43 pA into VREF off and 48 pA on, at the fast corner
 
 R17's state does not release RST_N, and it ends below every falling threshold
 that the specification allows, so it costs nothing at the corners. With mismatch

@@ -46,7 +46,7 @@ The sequencer gvw_seq (rtl/gvw_seq.sv) runs the self-test on CLK with the system
 | 27 | PASS, or FAIL if either step read wrong |
 | 3 after ST falls | ATB_EN falls; TEST_HOLD falls 2 rises later, and RST_N returns after a full release delay |
 
-VREF on ATB needs time to settle with the test bus loaded, because VREF is R3 (about 2 MOhm) with its capacitor: with 2 pF it is within 1 mV about 50 us after ATB_EN rises, so ST should stay high for at least 80 us. Other cases:
+VREF on ATB needs time to settle with the test bus loaded, because VREF is R3 (about 2 MOhm) with its capacitor. With 2 pF, ATB is within 1 mV of VREF's value before the test 25 to 58 us after ATB_EN rises (self-test bench, CI run of commit 25758b2), so ST should stay high for 100 us or more. Other cases:
 
 | Case | Outputs |
 |---|---|
@@ -58,7 +58,7 @@ VREF on ATB needs time to settle with the test bus loaded, because VREF is R3 (a
 
 ## Results
 
-Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and gvw_startup, gvw_divider, gvw_timer and gvw_rst from their schematics (xschem netlists with junction areas and the kit's cparasitic wire loads). Each figure is the worst at its corner over the temperatures, levels or codes that its row asks for, or the range where both ends matter, and the last column names the bench.
+Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and gvw_startup, gvw_divider, gvw_timer, gvw_rst and gvw_atb from their schematics (xschem netlists with junction areas and the kit's cparasitic wire loads). Each figure is the worst at its corner over the temperatures, levels or codes that its row asks for, or the range where both ends matter, and the last column names the bench.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 | Reference loop phase margin | at least 45 deg | 61.7 deg | 50.9 deg | 69.2 deg | refloop |
 | Reference settling after a 1 us step | at most 20 us | 13.7 us | 18.2 us | 14.7 us | startup |
 | Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0222 to 1.0670 V | 1.0248 to 1.0650 V | 1.0307 to 1.0781 V | threshold |
-| Its sigma (own row) | at most 10 mV | 9.98 mV | 9.69 mV | **10.36 mV** | threshold |
+| Its sigma (own row) | at most 10 mV | 9.98 mV | 9.69 mV | **10.35 mV** | threshold |
 | RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.200% | 0.169% | 0.224% | powerup |
 | Reference change, 1.2 to 0.95 V supply, -40 C | at most 3 mV | | 0.60 mV | | headroom |
 | Comparator trip change, 1.2 to 0.95 V supply, -40 C | at most 2 mV | | 0.015 mV | | headroom |
@@ -86,9 +86,21 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 | Reset latch, 5 ns comparator pulses (own row) | 4 of 4 | 4 | 4 | 4 | latch |
 | Top of the reference's low-supply state (own row) | at most 1.00 V | none | 0.904 V | none | lowlatch |
 | Time in that state, supply inside 1.14 to 1.32 V (own row) | 0 us | 0 | 0 | 0 | latch_paths |
+| Self-test, CLK cycles from ST to PASS | at most 64 | 26.5 | 26.5 | 26.5 | selftest |
+| ATB against VREF before the test, 2 pF on ATB (own row) | at most 1 mV | 0.002 mV | 0.117 mV | 0.007 mV | selftest |
+| RST_N during a passing self-test (own row) | at most 0.1 V | 0.1 mV | 0.1 mV | 0.3 mV | selftest |
+| Fall to 0.95 V during a self-test: held, then a full delay (own row) | 1 | 1 (17.2 us) | 1 (21.5 us) | 1 (13.7 us) | selftest |
+| FAIL with the comparator's output held high (own row) | 1 | 1 | 1 | 1 | selftest |
+| Model against the whole circuit | at most 10 mV | 3.35 mV | 3.38 mV | 3.02 mV | model |
+| Model's falling threshold (own row) | 1.00 to 1.09 V | 1.0492 V | 1.0505 V | 1.0599 V | model |
+| Threshold noise, an estimate from .noise (stretch) | at most 1 mV | 0.89 mV | 0.91 mV | 0.78 mV | model |
+| Model yield in the window (stretch) | at least 99.9% | 99.999% | 99.999% | **99.833%** | model |
+| Sequencer bench, failed checks | 0, of at least 20 | 0 of 4007 | | | logic |
+| Sequencer outputs unknown after reset | 0 | 0 | | | logic_reset |
+| Sequencer route violations, worst setup and hold slack, derate | 0, over 0 ns, 5% | 0, 798.96 ns, 0.127 ns, 5% | | | flow |
 | LU.b and wide-metal spacing counts, three layouts (own rows) | 0 | 0 | | | rules |
 
-Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 1436e0b, whose circuit and benches this revision keeps (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst.
+Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 25758b2 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst.
 
 Each drawn block also has a configuration of its own, which passes DRC (the kit's KLayout deck), LVS (Magic and netgen) and one row on the extracted block alone, in the same CI run:
 
@@ -162,6 +174,8 @@ These were tried against the CI time, each on its own bench and corner before a 
 - doc/offset_budget.md carries every pair, mirror, HBT unit and resistor through to the threshold, splits the spread by simulation and sets it beside the mismatch samples.
 - doc/crossings.md has the blocks at the crossings of the specification's ranges.
 - doc/design_review.rst keeps the review cases, their fixes, the runs that cover them and their status.
+- doc/model.md describes the threshold model and its bench.
+- doc/datasheet.md is the datasheet.
 - doc/failures/ has a short note on each design failure met so far, with its cause and fix.
 
 The design departs from the architecture where a bench showed the plan wrong:
@@ -173,6 +187,8 @@ The design departs from the architecture where a bench showed the plan wrong:
 - R_HYS is 58 kOhm, which gives about 30 mV of hysteresis with the comparator's and VREF's own parts (R21).
 - The release timer compares its MIM ramp with the voltage on an rppd string fed from a copy of the same current, so the count is 8 R C and follows neither rhigh nor VDD. A Schmitt trigger squares the comparator's output into DONE. In the first cut the ramp ran straight into a Schmitt trigger, whose trip followed VDD, and the count moved by a factor of 3.2 between the fast and slow corners (R20).
 - Self-heating is off in every npn13G2 (about 22 uK at 3.5 nA), because its thermal nodes stopped cold runs.
+- gvw_atb holds the middle node of its T-switch at VDD while off, not at VSS. Grounded, the VREF-side NMOS leaked 3.2 nA out of VREF at the fast corner, 85 C, which is 10 mV at the threshold (R26).
+- In ngspice the sequencer's outputs leave d_cosim through bridges at 1.2 V and pass an sg13g2_buf_1 each on VDD, standing for its output cells, so the levels at the switches and the reset latch follow the supply.
 
 ## Layout
 

@@ -52,13 +52,13 @@ VREF's own noise dominates. Its pole (R3 of 2.1 MOhm with the 1 pF VREF capacito
 
 ## Figures
 
-From `signoff sim` of the model bench at the three corners, one run a corner, on the extracted gvw_ref_core, gvw_ota and gvw_cmp of commit 85ccf48's layouts and the schematics of the other cells, with the six-pin top level of that commit.
+From the model bench in the CI run of commit 25758b2 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), on the extracted gvw_ref_core, gvw_ota and gvw_cmp and the schematics of the other cells.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Model threshold (vth_fall_v) | 1.0492 V | 1.0505 V | 1.0599 V |
-| Whole circuit, same corner | 1.0459 V | 1.0471 V | 1.0568 V |
-| Difference (error_mv) | 3.35 mV | 3.38 mV | 3.14 mV |
+| Whole circuit, same corner | 1.0459 V | 1.0471 V | 1.0569 V |
+| Difference (error_mv) | 3.35 mV | 3.38 mV | 3.02 mV |
 | Sigma, split and Pelgrom (sigma_mv) | 9.69 mV | 9.18 mV | 10.20 mV |
 | Sigma, all Pelgrom | 8.59 mV | 8.11 mV | 9.21 mV |
 | Monte Carlo yield (yield_pct) | 99.999% | 99.999% | 99.833% |
@@ -72,10 +72,12 @@ From `signoff sim` of the model bench at the three corners, one run a corner, on
 | Comparator offset Vcmp | 0.001 mV | -0.167 mV | 0.327 mV |
 | OTA gain, equation and simulated | 10.50, 11.56 | 10.51, 11.57 | 10.46, 11.43 |
 
-The model sits 3.1 to 3.4 mV above the whole circuit at every corner. Two parts of that are known at the typical corner. The whole circuit's trip is taken on a 2 mV/us ramp, and the threshold bench allows about 0.5 us of comparator delay, which lowers a trip by about 1 mV. VREF also reads 0.5014 V in the whole circuit just before the trip (a run of the same circuit and supply ramp saved at 43 us, with the supply at 1.050 V) against 0.5020 V in the reference deck, which is 1.2 mV at the threshold. The rest is not split. The simulated OTA gain is 10% above the equation's because VBE1 also falls with the core's current when the offset moves the PTAT current. The fast corner's yield is under the 99.9% of its stretch row, because its mean is 10.7 mV above the typical corner's and its sigma is 10.2 mV, close to the 1.0577 V mean and 10.36 mV sigma of the whole circuit's mismatch samples there.
+The model sits 3.0 to 3.4 mV above the whole circuit at every corner. Two parts of that are known at the typical corner. The whole circuit's trip is taken on a 2 mV/us ramp, and the threshold bench allows about 0.5 us of comparator delay, which lowers a trip by about 1 mV. VREF also reads 0.5014 V in the whole circuit just before the trip (a run of the same circuit and supply ramp saved at 43 us, with the supply at 1.050 V) against 0.5020 V in the reference deck, which is 1.2 mV at the threshold. The rest is not split. The simulated OTA gain is 10% above the equation's because VBE1 also falls with the core's current when the offset moves the PTAT current. The fast corner's yield is under the 99.9% of its stretch row, because its mean is 10.7 mV above the typical corner's and its sigma is 10.2 mV, close to the 1.0579 V mean and 10.35 mV sigma of the whole circuit's mismatch samples there.
 
-The run times a corner were 63 to 106 s on a shared machine, 12 to 25 s for the block decks and 49 to 81 s for the whole circuit, most of it in the reference's start-up before the ramp.
+The bench took 4.2 core-minutes over the three corners in that run, most of it in the whole circuit's deck.
 
 ## Planted fault
 
-tests/faults/gvw_ref_core_r1_short.patch draws both pieces of R1 20 um short in layout/gvw_ref_core.py. G rises to 10.70 and VREF to 0.540 V, and the model's threshold reads 1.129 V at the typical corner and 1.156 V at the fast corner, against 1.126 V and 1.153 V for the whole circuit, so the model_threshold row fails while model_agree still holds. At the slow corner the faulted circuit never releases at 1.14 V (HYS stays high and the rising threshold is above the supply), so the whole-circuit deck finds no falling trip and the bench fails there.
+tests/faults/gvw_ref_core_r3_short.patch draws the seven left strips of R3 20 um short in layout/gvw_ref_core.py, so R3 and VREF fall by about 10%. The model's threshold reads 0.9460, 0.9472 and 0.9557 V at tt, slow and fast, against 0.9434, 0.9444 and 0.9530 V for the whole circuit, so the model_threshold row fails at every corner while model_agree still holds (`signoff sim` of the model bench on a patched copy of commit 25758b2).
+
+A first fault drew R1 20 um short, which raised the threshold to 1.129 V at the typical corner. At the slow corner the faulted circuit never left reset at 1.14 V, because its rising threshold was above the supply, so the whole-circuit deck found no falling trip and the bench stopped there. The fault check counts a bench that stops as no catch, so the fault was moved to R3, which lowers the threshold instead.

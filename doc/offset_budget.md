@@ -14,7 +14,7 @@ VBG = VBE1 + G dVBE with G = R2/R1 = 9.33, and VREF = (R3/R2) VBG = 0.50 V. A ch
 | Comparator input offset | 1/k4 | 2.09 |
 | Either half of the divider, relative error | (1 - k4) times the threshold | 0.55 V per unit |
 
-The OTA's offset therefore costs about ten times its value, while the comparator's costs twice its value. That is why the OTA pair carries most of the area and the comparator pair is small.
+The model bench finds the OTA's gain 10% higher in simulation, 11.43 to 11.57 over the corners against 10.46 to 10.51 from the equation, because VBE1 also falls with the core's current when the offset moves the PTAT current (Threshold model, Figures), so the OTA terms below are about 10% low. The OTA's offset therefore costs about ten times its value, while the comparator's costs twice its value. That is why the OTA pair carries most of the area and the comparator pair is small.
 
 ## Deterministic offsets
 

@@ -1,0 +1,180 @@
+# galvoltwatch datasheet
+
+galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio, on IHP SG13G2. It holds RST_N low from the first 0.5 V of a power-up until the supply has been above its rising threshold for a release delay, and pulls it low within 2 us when the supply falls below its falling threshold. The threshold comes from a Banba bandgap reference on npn13G2 units, an rhigh divider with eight trim taps and a two-stage comparator. A reset latch ends every reset, however short its cause, with a full release delay. A self-test, run on a 1 MHz clock, steps the comparator across two test taps with the system held in reset and puts the reference on an analog test bus.
+
+## Features
+
+- Falling threshold 1.045 V at trim code 4, trimmable in eight codes of about 14 mV.
+- About 30 mV of hysteresis, and a release delay of 13 to 21 us after the supply crosses the rising threshold (22 to 37 us after a 1 us step from 0 V, while the reference settles).
+- RST_N held under 0.3% of VDD from VDD = 0.5 V on a 50 us ramp.
+- 2.7 uA at 1.2 V and 27 C, with no clock needed outside the self-test.
+- Self-test with PASS or FAIL 27 cycles after ST, and VREF on ATB for a tester.
+
+## Block diagram
+
+```
+  VDD ──► gvw_divider (TRIM0 to TRIM2) ──TAP──────────┐
+              ▲ HYS from gvw_rst  ▲ TEST_EN, TEST_SEL ▼
+                                ┌──VREF───────────► gvw_cmp ──CMP_OK──┐
+                                │                                     ▼
+  gvw_ota ◄──VA, VB── gvw_ref_core ──IB_TMR──► gvw_timer ◄──RUN──── gvw_rst ──► RST_N
+     │  VG ──────────►  ▲   │ IB_SU              └──DONE, EMPTY──►  ▲  ▲ TEST_HOLD
+     │  MIR             │   ▼                                       │  │
+     └───────────► gvw_startup ──REF_OK─────────────────────────────┘  │
+  ST, CLK ──► gvw_seq (REF_OK, CMP_OK) ──TEST_EN, TEST_SEL, TEST_HOLD──┘
+                 │ ATB_EN          └──► PASS, FAIL
+  VREF ──► gvw_atb ──► ATB
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | monitored core supply, 1.14 to 1.32 V in operation |
+| VSS | supply | ground |
+| RST_N | output | reset, active low; drives one standard-cell input and 20 fF of wire |
+| TRIM0, TRIM1, TRIM2 | input | threshold trim code, static; code 4 (TRIM2 high) is the untrimmed middle |
+| ST | input | self-test request, asynchronous; a rising edge starts a test, and ATB stays connected until ST falls |
+| CLK | input | 1 MHz self-test clock; its source must keep running while RST_N is low and must not be reset by RST_N |
+| PASS, FAIL | output | self-test result, held until the next test or until the reference drops out |
+| ATB | analog output | VREF through the test-bus switch while the test holds it, for up to 2 pF; isolated otherwise |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD in operation | 1.14 | 1.20 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| CLK frequency, during a self-test | | 1 | | MHz |
+| ST high time, for ATB within 1 mV with 2 pF | 100 | | | us |
+| Load on ATB | | | 2 | pF |
+
+## Electrical characteristics
+
+Each figure is over the three corners of the specification: tt (typical models, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 1.32 V, 85 C, best-case ones), and over the conditions named. Min and max are the extremes over those corners, and typ is the tt figure. The source column says where a figure comes from: ext. for the whole circuit with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics; sch. for a block's schematic bench; model for the threshold model; flow for the OpenROAD flow; RTL for the logic benches. Every figure comes from the CI run of commit 25758b2 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), except the test-bus switch's rows marked design run, which come from `signoff sim` of its block bench at the three corners on the switch as committed in d3b6c6b.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Falling threshold | code 4, -40, 27 and 85 C at each corner | 1.0457 | 1.0459 | 1.0570 | V | ext. | threshold |
+| Falling threshold, mismatch | code 4, 30 samples a corner | 1.0222 | | 1.0782 | V | ext. | threshold |
+| Falling threshold sigma | 30 samples a corner | 9.69 | 9.98 | 10.35 | mV | ext. | threshold |
+| Rising threshold | code 4, -40, 27 and 85 C | 1.0738 | 1.0745 | 1.0836 | V | ext. | threshold |
+| Hysteresis | code 4, -40, 27 and 85 C | 26.7 | 28.6 | 30.4 | mV | ext. | threshold |
+| Hysteresis | codes 0, 4 and 7 | 24.2 | | 33.2 | mV | ext. | trim_hyst |
+| Falling threshold, code 0 | | 0.9900 | 0.9900 | 0.9992 | V | ext. | trim_hyst |
+| Falling threshold, code 7 | | 1.0878 | 1.0878 | 1.0984 | V | ext. | trim_hyst |
+| Assert time | 1.2 to 0.95 V in 1 us, to RST_N at 10% of VDD | 1.14 | 1.18 | 1.20 | us | ext. | brownout |
+| VREF move during that fall | | 8.0 | 9.3 | 12.5 | mV | ext. | brownout |
+| Release delay | supply crossing the rising threshold at 10 mV/us | 13.34 | 16.43 | 20.34 | us | ext. | release |
+| Release delay | 1 us step from 0 V, from 1.075 V | 22.41 | 27.72 | 37.11 | us | ext. | release_step |
+| Release delay | 0 to 1.32 V in 3 ms | 13.29 | 16.51 | 20.48 | us | ext. | release_ramp |
+| Release delay | 1 mV/us, within 40 mV of the rising threshold | 13.29 | 16.51 | 20.48 | us | ext. | release_hold |
+| Release delay after a 0 to 1.32 V ramp in 50 us | 30 samples a corner | 12.89 | 16.32 | 21.30 | us | ext. | powerup |
+| RST_N during power-up | 0 to 1.32 V in 50 us, from VDD = 0.5 V, 30 samples a corner | | 0.19 | 0.22 | % of VDD | ext. | powerup |
+| RST_N while VDD dwells 100 us at 0.60 to 0.95 V | | | 0.013 | 0.016 | % of VDD | ext. | dwell |
+| Supply current | after release, at the corner's supply and temperature | 2.10 | 2.65 | 3.58 | uA | ext. | supply |
+| VREF | settled | 0.5016 | 0.5016 | 0.5067 | V | ext. | startup |
+| Reference settling | within 1% after a 1 us step from 0 V | 13.7 | 13.7 | 18.2 | us | ext. | startup |
+| Reference loop phase margin | | 50.9 | 61.7 | 69.2 | deg | ext. | refloop |
+| VREF change, 1.2 to 0.95 V | slow corner, -40 C | | | 0.60 | mV | ext. | headroom |
+| Lowest supply with VREF within 3 mV | slow corner, -40 C | | | 0.894 | V | ext. | vddmin |
+| Model threshold | code 4 | 1.0492 | 1.0492 | 1.0599 | V | model | model |
+| Model against the whole circuit | same corner | 3.02 | 3.35 | 3.38 | mV | model | model |
+| Threshold noise, an estimate from .noise | 1 Hz to the comparator's noise bandwidth | 0.78 | 0.89 | 0.91 | mV rms | model | model |
+| Model yield in 1.00 to 1.09 V | 100,000 draws a corner | 99.833 | 99.999 | 99.999 | % | model | model |
+| Self-test, ST to PASS | 1 MHz CLK | | 26.5 | 26.5 | cycles | ext. and RTL | selftest |
+| ATB against VREF before the test | 2 pF on ATB, ST held 100 us | | 0.002 | 0.117 | mV | ext. | selftest |
+| Release after the self-test | from TEST_HOLD's fall | 13.34 | 16.55 | 20.51 | us | ext. | selftest |
+| Test-bus switch on-resistance | VREF at 0.5 V | 11.6 | 28.9 | 143.6 | kOhm | sch., design run | atb_switch |
+| Test-bus switch leakage into VREF | off, pad at either rail | | 0.41 | 43 | pA | sch., design run | atb_switch |
+| Test-bus switch leakage into VREF | on | | 0.46 | 48 | pA | sch., design run | atb_switch |
+| Sequencer worst setup slack | 1 MHz, slow and fast Liberty, 5% derate | 798.96 | | | ns | flow | flow |
+| Sequencer worst hold slack | the same | 0.127 | | | ns | flow | flow |
+| Sequencer detailed-route violations | | | 0 | | | flow | flow |
+| Sequencer bench | checks against the bench's reference model | | 4007 checks, 0 failed | | | RTL | logic |
+| Sequencer outputs unknown after reset | Icarus, CLK running and stopped | | 0 | | | RTL | logic_reset |
+
+## Typical curves
+
+The plots are made by doc/plot_datasheet.py and doc/plot_cycle.py (`make plots`) from the run folders of the same CI run, and the dip plot from a run of the dips bench at the typical corner.
+
+![Thresholds against temperature](threshold_temperature.png)
+
+Falling and rising thresholds at trim code 4 against temperature at each corner, with the 1.00 to 1.09 V window.
+
+![Falling threshold over mismatch](threshold_mismatch.png)
+
+The falling threshold of the 30 mismatch samples at each corner against the window.
+
+![Power-up and brown-out](cycle_tt.png)
+
+Power-up on a 0 to 1.32 V ramp in 50 us, release, a fall to 0.95 V in 1 us, recovery and power-down, typical corner.
+
+![Release delay](release_delay.png)
+
+Release delay at each corner for the four supply paths: a 10 mV/us crossing, a 1 us step from 0 V, a 3 ms ramp and a supply held just above the rising threshold.
+
+![Reset against dip depth and width](dips.png)
+
+Time with RST_N below half VDD after a dip from 1.2 V with 100 ns edges, against the dip's bottom, for three widths at the bottom (typical corner; `signoff sim signoff/galvoltwatch.toml dips --corner tt --at width=0.2u,2u,10u`, the dip run of `make plots`, on the circuit of commit 25758b2).
+
+![Self-test](selftest_tt.png)
+
+The self-test at the typical corner: a passing test with 2 pF on ATB, a test with a fall to 0.95 V during it, and a test with the comparator's output held high, which gives FAIL.
+
+## Self-test
+
+The sequencer gvw_seq runs the test on CLK with the system held in reset, and is itself reset while the reference's REF_OK is low, never by RST_N. ST and the comparator's output pass two-stage synchronisers, and a test starts on a rising ST seen after reset. Counting CLK rises from ST's rise:
+
+| CLK rise | Event |
+|---|---|
+| 3 | TEST_HOLD rises and sets the reset latch, so RST_N is low for the whole test; PASS and FAIL clear |
+| 4 to 11 | the low test tap TLO (a trip near 1.55 V) is on the comparator, which must read low |
+| 12 to 19 | the high test tap THI (a trip near 0.88 V) is on the comparator, which must read high |
+| 20 | the trim tap returns and VREF is switched onto ATB, never during a comparator step |
+| 27 | PASS, or FAIL if either step read wrong |
+| 3 after ST falls | ATB is isolated; TEST_HOLD falls 2 rises later, and RST_N returns after a full release delay |
+
+VREF is R3 (about 2 MOhm) with its capacitor, so 2 pF on ATB pulls it down when the switch closes, and it recovers with a time constant of several microseconds. ATB is within 1 mV of VREF's value before the test 25 to 58 us after the switch closes, so ST must stay high for 100 us or more.
+
+| Case | Outputs |
+|---|---|
+| ST falls before the result | the test runs to its result; ATB is isolated one rise after PASS or FAIL, and TEST_HOLD falls 2 rises later |
+| CLK stops during a test | every output holds, so RST_N stays low until CLK returns (the test then resumes) or the reference drops out |
+| The reference drops out (REF_OK low) during a test | every output of the sequencer clears at once, without a clock, and the reset latch is set by REF_OK itself |
+| Brown-out during a test | RST_N is already low; once the test ends, the reset latch stays set until the supply is back above the rising threshold, and RST_N returns a full release delay later |
+| ST raised again within 3 cycles of its fall | ignored; the earlier result stays |
+| A comparator that cannot trip | FAIL at cycle 27 |
+
+## Area
+
+gvw_ref_core, gvw_ota and gvw_cmp are drawn in KLayout from the kit's PCells and pass DRC and LVS in their own sign-off configurations. The sequencer is placed and routed by the OpenROAD flow (flow bench of the same CI run). The other blocks (gvw_startup, gvw_divider, gvw_timer, gvw_rst and gvw_atb) are not drawn in this revision, so the IP's total area is not given.
+
+| Block | Size | Area | Source |
+|---|---|---|---|
+| gvw_ref_core | 247.8 x 223.0 um | 55,262 um2 | layout |
+| gvw_ota | 118.2 x 28.2 um | 3,331 um2 | layout |
+| gvw_cmp | 44.5 x 20.5 um | 911 um2 | layout |
+| gvw_seq | core 54.2 x 56.7 um, die 90.7 x 94.5 um | 1,814 um2 of cells (93 cells) | flow |
+
+![gvw_ref_core](layout_gvw_ref_core.png)
+
+![gvw_ota](layout_gvw_ota.png)
+
+![gvw_cmp](layout_gvw_cmp.png)
+
+![gvw_seq](layout_gvw_seq.png)
+
+The sequencer's core is set by the platform's power grid, whose top-metal straps need about 54 um each way; its 93 cells fill about 59% of it.
+
+## Known limits
+
+- The falling threshold's spread is 9.69 to 10.35 mV (sigma of 30 mismatch samples a corner), just over the 10 mV that our own budget allows at the fast corner, though every sample lies inside the 1.00 to 1.09 V window. The model's Monte Carlo yield at the fast corner, 99.833%, is below the 99.9% goal.
+- During a 1 us fall from 1.2 to 0.95 V VREF moves by 8 to 12 mV, against the 5 mV of our brown-out budget. The assert time is met.
+- A dip of 0.2 us at its bottom gave no reset at bottoms of 0.90 V and above and a full reset at 0.70 V (the bottoms between were not run; dip plot). The comparator's response time at these overdrives was not measured on its own. Dips of 2 and 10 us at bottoms of 1.03 V and below gave a full reset in that run.
+- The threshold noise is an estimate from .noise in the model, not a measurement of crossings.
+- At the slow corner, -40 C, the reference has a second stable state on a rising supply up to 0.904 V (lowlatch bench), in which VREF sits near VDD. It holds RST_N low, and no supply path inside 1.14 to 1.32 V enters it (latch_paths bench).
+- The CLK source must keep running while RST_N is low and must not be reset by RST_N. A clock that stops during a self-test holds the system in reset until it returns or the supply is cycled.
+- ATB follows VREF only while ST is held; with 2 pF, ST must stay high for 100 us or more.
+- Only the reference core, the OTA and the comparator are drawn, and their extraction holds wiring capacitance, not resistance. The other blocks are simulated from their schematics with estimated wire loads.
+- The sequencer's layout from the flow has no DRC or LVS run of its own (the flow's LVS target fails as installed).
