@@ -58,47 +58,47 @@ VREF on ATB needs time to settle with the test bus loaded, because VREF is R3 (a
 
 ## Results
 
-Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and gvw_startup, gvw_divider, gvw_timer, gvw_rst and gvw_atb from their schematics (xschem netlists with junction areas and the kit's cparasitic wire loads). Each figure is the worst at its corner over the temperatures, levels or codes that its row asks for, or the range where both ends matter, and the last column names the bench.
+Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and gvw_startup, gvw_divider, gvw_timer, gvw_rst and gvw_atb from their schematics (xschem netlists with junction areas and the kit's cparasitic wire loads). Each figure is the worst at its corner over the temperatures, levels or codes that its row asks for, or the range where both ends matter. The source column says where a figure comes from: extracted for that whole circuit, model for the threshold model (doc/model.md) on its block simulations at the same corner, RTL for the sequencer's logic benches, flow for the OpenROAD flow and layout for the drawn layouts; the last column names the bench.
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Falling threshold, code 4 | 1.00 to 1.09 V | 1.0457 to 1.0504 V | 1.0471 to 1.0519 V | 1.0461 to 1.0568 V | threshold, -40/27/85 C |
-| Rising threshold, code 4 | at most 1.13 V | 1.0790 V | 1.0812 V | 1.0835 V | threshold, -40/27/85 C |
-| Hysteresis, code 4 | 20 to 40 mV | 28.6 to 28.9 mV | 29.3 to 30.4 mV | 26.7 to 28.1 mV | threshold, -40/27/85 C |
-| Hysteresis, codes 0, 4 and 7 (own row) | 20 to 40 mV | 24.9 to 31.6 mV | 26.5 to 33.2 mV | 24.1 to 30.6 mV | trim_hyst |
-| Assert time, 1.2 to 0.95 V in 1 us | at most 2 us | 1.18 us | 1.20 us | 1.14 us | brownout |
-| Release delay, 10 mV/us crossing | 10 to 40 us | 16.43 us | 20.34 us | 13.34 us | release |
-| Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 27.72 us | 37.11 us | 22.41 us | release_step |
-| Release delay, 3 ms ramp (own row) | 11 to 39 us | 16.51 us | 20.48 us | 13.29 us | release_ramp |
-| Release delay, supply just above the rising threshold (own row) | 11 to 39 us | 16.51 us | 20.48 us | 13.29 us | release_hold |
-| RST_N during the 0 to 1.32 V ramp | at most 10% of VDD | 0.194% | 0.163% | 0.217% | powerup |
-| Supply current, 1.2 V, 27 C | at most 4 uA | 2.65 uA | 2.10 uA | 3.58 uA | supply |
-| Whole cycle, events right | 5 of 5 | 5 | 5 | 5 | cycle |
-| Reference loop phase margin | at least 45 deg | 61.7 deg | 50.9 deg | 69.2 deg | refloop |
-| Reference settling after a 1 us step | at most 20 us | 13.7 us | 18.2 us | 14.7 us | startup |
-| Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0222 to 1.0670 V | 1.0248 to 1.0650 V | 1.0307 to 1.0781 V | threshold |
-| Its sigma (own row) | at most 10 mV | 9.98 mV | 9.69 mV | **10.35 mV** | threshold |
-| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.200% | 0.169% | 0.224% | powerup |
-| Reference change, 1.2 to 0.95 V supply, -40 C | at most 3 mV | | 0.60 mV | | headroom |
-| Comparator trip change, 1.2 to 0.95 V supply, -40 C | at most 2 mV | | 0.015 mV | | headroom |
-| Lowest supply with VREF within 3 mV (own row) | at most 0.92 V | | 0.894 V | | vddmin |
-| RST_N in 100 us dwells at 0.60 to 0.95 V (own row) | at most 10% of VDD | 0.013% | 0.011% | 0.016% | dwell |
-| Reset latch, 5 ns comparator pulses (own row) | 4 of 4 | 4 | 4 | 4 | latch |
-| Top of the reference's low-supply state (own row) | at most 1.00 V | none | 0.904 V | none | lowlatch |
-| Time in that state, supply inside 1.14 to 1.32 V (own row) | 0 us | 0 | 0 | 0 | latch_paths |
-| Self-test, CLK cycles from ST to PASS | at most 64 | 26.5 | 26.5 | 26.5 | selftest |
-| ATB against VREF before the test, 2 pF on ATB (own row) | at most 1 mV | 0.002 mV | 0.117 mV | 0.007 mV | selftest |
-| RST_N during a passing self-test (own row) | at most 0.1 V | 0.1 mV | 0.1 mV | 0.3 mV | selftest |
-| Fall to 0.95 V during a self-test: held, then a full delay (own row) | 1 | 1 (17.2 us) | 1 (21.5 us) | 1 (13.7 us) | selftest |
-| FAIL with the comparator's output held high (own row) | 1 | 1 | 1 | 1 | selftest |
-| Model against the whole circuit | at most 10 mV | 3.35 mV | 3.38 mV | 3.02 mV | model |
-| Model's falling threshold (own row) | 1.00 to 1.09 V | 1.0492 V | 1.0505 V | 1.0599 V | model |
-| Threshold noise, an estimate from .noise (stretch) | at most 1 mV | 0.89 mV | 0.91 mV | 0.78 mV | model |
-| Model yield in the window (stretch) | at least 99.9% | 99.999% | 99.999% | **99.833%** | model |
-| Sequencer bench, failed checks | 0, of at least 20 | 0 of 4007 | | | logic |
-| Sequencer outputs unknown after reset | 0 | 0 | | | logic_reset |
-| Sequencer route violations, worst setup and hold slack, derate | 0, over 0 ns, 5% | 0, 798.96 ns, 0.127 ns, 5% | | | flow |
-| LU.b and wide-metal spacing counts, three layouts (own rows) | 0 | 0 | | | rules |
+| Figure | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Falling threshold, code 4 | 1.00 to 1.09 V | 1.0457 to 1.0504 V | 1.0471 to 1.0519 V | 1.0461 to 1.0568 V | extracted | threshold, -40/27/85 C |
+| Rising threshold, code 4 | at most 1.13 V | 1.0790 V | 1.0812 V | 1.0835 V | extracted | threshold, -40/27/85 C |
+| Hysteresis, code 4 | 20 to 40 mV | 28.6 to 28.9 mV | 29.3 to 30.4 mV | 26.7 to 28.1 mV | extracted | threshold, -40/27/85 C |
+| Hysteresis, codes 0, 4 and 7 (own row) | 20 to 40 mV | 24.9 to 31.6 mV | 26.5 to 33.2 mV | 24.1 to 30.6 mV | extracted | trim_hyst |
+| Assert time, 1.2 to 0.95 V in 1 us | at most 2 us | 1.18 us | 1.20 us | 1.14 us | extracted | brownout |
+| Release delay, 10 mV/us crossing | 10 to 40 us | 16.43 us | 20.34 us | 13.34 us | extracted | release |
+| Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 27.72 us | 37.11 us | 22.41 us | extracted | release_step |
+| Release delay, 3 ms ramp (own row) | 11 to 39 us | 16.51 us | 20.48 us | 13.29 us | extracted | release_ramp |
+| Release delay, supply just above the rising threshold (own row) | 11 to 39 us | 16.51 us | 20.48 us | 13.29 us | extracted | release_hold |
+| RST_N during the 0 to 1.32 V ramp | at most 10% of VDD | 0.194% | 0.163% | 0.217% | extracted | powerup |
+| Supply current, 1.2 V, 27 C | at most 4 uA | 2.65 uA | 2.10 uA | 3.58 uA | extracted | supply |
+| Whole cycle, events right | 5 of 5 | 5 | 5 | 5 | extracted | cycle |
+| Reference loop phase margin | at least 45 deg | 61.7 deg | 50.9 deg | 69.2 deg | extracted | refloop |
+| Reference settling after a 1 us step | at most 20 us | 13.7 us | 18.2 us | 14.7 us | extracted | startup |
+| Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0222 to 1.0670 V | 1.0248 to 1.0650 V | 1.0307 to 1.0781 V | extracted | threshold |
+| Its sigma (own row) | at most 10 mV | 9.98 mV | 9.69 mV | **10.35 mV** | extracted | threshold |
+| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.200% | 0.169% | 0.224% | extracted | powerup |
+| Reference change, 1.2 to 0.95 V supply, -40 C | at most 3 mV | | 0.60 mV | | extracted | headroom |
+| Comparator trip change, 1.2 to 0.95 V supply, -40 C | at most 2 mV | | 0.015 mV | | extracted | headroom |
+| Lowest supply with VREF within 3 mV (own row) | at most 0.92 V | | 0.894 V | | extracted | vddmin |
+| RST_N in 100 us dwells at 0.60 to 0.95 V (own row) | at most 10% of VDD | 0.013% | 0.011% | 0.016% | extracted | dwell |
+| Reset latch, 5 ns comparator pulses (own row) | 4 of 4 | 4 | 4 | 4 | extracted | latch |
+| Top of the reference's low-supply state (own row) | at most 1.00 V | none | 0.904 V | none | extracted | lowlatch |
+| Time in that state, supply inside 1.14 to 1.32 V (own row) | 0 us | 0 | 0 | 0 | extracted | latch_paths |
+| Self-test, CLK cycles from ST to PASS | at most 64 | 26.5 | 26.5 | 26.5 | extracted, RTL | selftest |
+| ATB against VREF before the test, 2 pF on ATB (own row) | at most 1 mV | 0.002 mV | 0.117 mV | 0.007 mV | extracted | selftest |
+| RST_N during a passing self-test (own row) | at most 0.1 V | 0.1 mV | 0.1 mV | 0.3 mV | extracted | selftest |
+| Fall to 0.95 V during a self-test: held, then a full delay (own row) | 1 | 1 (17.2 us) | 1 (21.5 us) | 1 (13.7 us) | extracted | selftest |
+| FAIL with the comparator's output held high (own row) | 1 | 1 | 1 | 1 | extracted | selftest |
+| Model against the whole circuit | at most 10 mV | 3.35 mV | 3.38 mV | 3.02 mV | model | model |
+| Model's falling threshold (own row) | 1.00 to 1.09 V | 1.0492 V | 1.0505 V | 1.0599 V | model | model |
+| Threshold noise, an estimate from .noise (stretch) | at most 1 mV | 0.89 mV | 0.91 mV | 0.78 mV | model | model |
+| Model yield in the window (stretch) | at least 99.9% | 99.999% | 99.999% | **99.833%** | model | model |
+| Sequencer bench, failed checks | 0, of at least 20 | 0 of 4007 | | | RTL | logic |
+| Sequencer outputs unknown after reset | 0 | 0 | | | RTL | logic_reset |
+| Sequencer route violations, worst setup and hold slack, derate | 0, over 0 ns, 5% | 0, 798.96 ns, 0.127 ns, 5% | | | flow | flow |
+| LU.b and wide-metal spacing counts, three layouts (own rows) | 0 | 0 | | | layout | rules |
 
 Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 25758b2 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst.
 
