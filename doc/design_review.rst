@@ -9,7 +9,7 @@ second reading of it. R17 was found by a bench of the first cut, R18 to R24 by t
 review of the first cut, R25 by the project's own layout rule script, and R26 by
 the test-bus switch's own bench.
 
-Figures are from the CI run of commit 25758b2 (``signoff run
+Figures are from the CI run of commit 28df1b1 (``signoff run
 signoff/galvoltwatch.toml`` in ``.ci/run`` on a clean clone), with gvw_ref_core,
 gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks
 from their schematics, at the corners named. Status is one of: met (the covering run passes), open (listed
@@ -33,8 +33,8 @@ and its rule is kept in signoff/pending).
      - Resistors made self-consistent (VREF 0.50 V) and the code-4 tap placed from
        the simulated VREF (k4 = 0.47844).
      - threshold bench, rows vth_fall and vth_fall_mc
-     - met: 1.0431 to 1.0567 V over three corners and -40, 27, 85 C; 1.0222 to
-       1.0780 V in 90 samples at the three corners
+     - met: 1.0457 to 1.0570 V over three corners and -40, 27, 85 C; 1.0222 to
+       1.0782 V in 90 samples at the three corners
    * - R2
      - At slow, -40 C and 0.95 V the OTA pair and M1 to M3 run out of headroom and
        VREF collapses.
@@ -201,8 +201,8 @@ and its rule is kept in signoff/pending).
        and was taken back.
      - vth_fall_mc and vth_fall_sigma at tt, slow and fast, 30 samples each,
        on the extracted core; the split at tt, 200 samples a group
-     - open: every one of the 90 samples in 1.0222 to 1.0781 V; sigma 9.98 (tt),
-       9.69 (slow) and 10.36 mV (fast) against 10 mV (signoff/pending)
+     - open: every one of the 90 samples in 1.0222 to 1.0782 V; sigma 9.98 (tt),
+       9.69 (slow) and 10.35 mV (fast) against 10 mV (signoff/pending)
    * - R19
      - Two of 30 power-up samples at the fast corner stopped with "timestep too
        small" in Q1's VBIC instance, at the moment CMP_OK rose slowly and the
@@ -248,8 +248,8 @@ and its rule is kept in signoff/pending).
        hyst_divider_mv, hyst_comparator_mv, hyst_vref_mv); trim_hyst at codes
        0, 4 and 7 (row trim_hysteresis)
      - met: 26.7 to 30.4 mV at code 4 over the corners and temperatures, of
-       which the divider gives 16.6 to 21.9, the comparator 5.0 to 7.9 and
-       VREF's move 2.6 to 3.4 mV; 24.1 to 33.2 mV over codes 0, 4 and 7
+       which the divider gives 16.7 to 21.9, the comparator 5.0 to 7.9 and
+       VREF's move 2.6 to 3.4 mV; 24.2 to 33.2 mV over codes 0, 4 and 7
    * - R22
      - The VDDmin sweep's operating point converged only through the transient
        fallback.
@@ -274,7 +274,7 @@ and its rule is kept in signoff/pending).
        and trtol 7 each stopped a run on a too-small step and were not kept (the
        README lists each attempt).
      - CI wall time and each bench's core-minutes in the README
-     - open: 2400 s, with 294 core-minutes in the circuit's configuration
+     - open: 2746 s, with 334 core-minutes in the circuit's configuration
        (signoff/pending)
    * - R25
      - The kit's LU.b check passes the 288-unit bipolar array, since it counts

@@ -46,7 +46,7 @@ The sequencer gvw_seq (rtl/gvw_seq.sv) runs the self-test on CLK with the system
 | 27 | PASS, or FAIL if either step read wrong |
 | 3 after ST falls | ATB_EN falls; TEST_HOLD falls 2 rises later, and RST_N returns after a full release delay |
 
-VREF on ATB needs time to settle with the test bus loaded, because VREF is R3 (about 2 MOhm) with its capacitor. With 2 pF, ATB is within 1 mV of VREF's value before the test 25 to 58 us after ATB_EN rises (self-test bench, CI run of commit 25758b2), so ST should stay high for 100 us or more. Other cases:
+VREF on ATB needs time to settle with the test bus loaded, because VREF is R3 (about 2 MOhm) with its capacitor. With 2 pF, ATB is within 1 mV of VREF's value before the test 25 to 58 us after ATB_EN rises (self-test bench, CI run of commit 28df1b1), so ST should stay high for 100 us or more. Other cases:
 
 | Case | Outputs |
 |---|---|
@@ -62,10 +62,10 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 
 | Figure | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Falling threshold, code 4 | 1.00 to 1.09 V | 1.0457 to 1.0504 V | 1.0471 to 1.0519 V | 1.0461 to 1.0568 V | extracted | threshold, -40/27/85 C |
-| Rising threshold, code 4 | at most 1.13 V | 1.0790 V | 1.0812 V | 1.0835 V | extracted | threshold, -40/27/85 C |
+| Falling threshold, code 4 | 1.00 to 1.09 V | 1.0457 to 1.0504 V | 1.0471 to 1.0519 V | 1.0461 to 1.0570 V | extracted | threshold, -40/27/85 C |
+| Rising threshold, code 4 | at most 1.13 V | 1.0790 V | 1.0813 V | 1.0836 V | extracted | threshold, -40/27/85 C |
 | Hysteresis, code 4 | 20 to 40 mV | 28.6 to 28.9 mV | 29.3 to 30.4 mV | 26.7 to 28.1 mV | extracted | threshold, -40/27/85 C |
-| Hysteresis, codes 0, 4 and 7 (own row) | 20 to 40 mV | 24.9 to 31.6 mV | 26.5 to 33.2 mV | 24.1 to 30.6 mV | extracted | trim_hyst |
+| Hysteresis, codes 0, 4 and 7 (own row) | 20 to 40 mV | 24.9 to 31.6 mV | 26.5 to 33.2 mV | 24.2 to 30.6 mV | extracted | trim_hyst |
 | Assert time, 1.2 to 0.95 V in 1 us | at most 2 us | 1.18 us | 1.20 us | 1.14 us | extracted | brownout |
 | Release delay, 10 mV/us crossing | 10 to 40 us | 16.43 us | 20.34 us | 13.34 us | extracted | release |
 | Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 27.72 us | 37.11 us | 22.41 us | extracted | release_step |
@@ -76,7 +76,7 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 | Whole cycle, events right | 5 of 5 | 5 | 5 | 5 | extracted | cycle |
 | Reference loop phase margin | at least 45 deg | 61.7 deg | 50.9 deg | 69.2 deg | extracted | refloop |
 | Reference settling after a 1 us step | at most 20 us | 13.7 us | 18.2 us | 14.7 us | extracted | startup |
-| Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0222 to 1.0670 V | 1.0248 to 1.0650 V | 1.0307 to 1.0781 V | extracted | threshold |
+| Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0222 to 1.0670 V | 1.0248 to 1.0650 V | 1.0309 to 1.0782 V | extracted | threshold |
 | Its sigma (own row) | at most 10 mV | 9.98 mV | 9.69 mV | **10.35 mV** | extracted | threshold |
 | RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.200% | 0.169% | 0.224% | extracted | powerup |
 | Reference change, 1.2 to 0.95 V supply, -40 C | at most 3 mV | | 0.60 mV | | extracted | headroom |
@@ -100,7 +100,7 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 | Sequencer route violations, worst setup and hold slack, derate | 0, over 0 ns, 5% | 0, 798.96 ns, 0.127 ns, 5% | | | flow | flow |
 | LU.b and wide-metal spacing counts, three layouts (own rows) | 0 | 0 | | | layout | rules |
 
-Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 25758b2 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst.
+Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 28df1b1 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst.
 
 Each drawn block also has a configuration of its own, which passes DRC (the kit's KLayout deck), LVS (Magic and netgen) and one row on the extracted block alone, in the same CI run:
 
@@ -140,22 +140,26 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make budget` | the Pelgrom offset budget |
 | `make plots` | the datasheet's plots, from the run folders of `make signoff` and a run of the dip bench |
 
-CI (`.ci/run`) installs what it uses, netlists and draws everything from source, runs `make test`, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 2400 s (CI run of commit 1436e0b), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took about 2360 s of it (2274 s for its rows, with 294 core-minutes of simulation, and 80 s for its planted fault), and the three drawn blocks' configurations (DRC, LVS, extraction and their rows) about 50 s together.
+CI (`.ci/run`) installs what it uses, netlists and draws everything from source, runs `make test`, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 2746 s (CI run of commit 28df1b1), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took 2694 s of it (2564 s for its rows, with 334 core-minutes in its benches, and 130 s for its three planted faults), and the three drawn blocks' configurations (DRC, LVS, extraction, their rows and the comparator's planted fault) about 40 s together, by the times their items print.
 
 | Bench | Runs | Core-minutes | Wall minutes |
 |---|---|---|---|
-| threshold | 99 | 111.0 | 14.8 |
-| powerup | 93 | 81.0 | 10.5 |
-| dwell | 18 | 41.8 | 7.3 |
-| graze | 6 | 10.4 | 3.1 |
-| trim_hyst | 9 | 9.7 | 2.0 |
-| cycle | 3 | 8.6 | 3.1 |
-| release_ramp | 3 | 7.8 | 2.8 |
-| supply, release, brownout, release_step, release_hold | 3 each | 15.8 | 1.1 to 1.5 each |
-| startup, lowlatch, latch_paths, headroom, startup_offset, latch, vddmin, refloop | 1 to 3 each | 7.3 | under 1 each |
-| vbe_spread, rules | 30 and 1 | 0.1 | under 0.1 |
+| threshold | 99 | 124.5 | 16.4 |
+| powerup | 93 | 88.7 | 11.4 |
+| dwell | 18 | 41.7 | 7.6 |
+| selftest | 3 | 17.2 | 6.6 |
+| trim_hyst | 9 | 11.2 | 2.2 |
+| graze | 6 | 9.4 | 2.0 |
+| cycle | 3 | 8.5 | 3.1 |
+| release_ramp | 3 | 6.7 | 2.3 |
+| supply, brownout, release, release_step, release_hold | 3 each | 14.9 | 1.1 to 1.6 each |
+| model | 3 | 3.8 | 1.0 to 1.6 each |
+| startup, latch_paths, lowlatch, headroom, startup_offset, latch, vddmin, refloop | 1 to 3 each | 6.5 | under 1 each |
+| flow, logic, logic_reset, vbe_spread, rules | 1, 1, 1, 30 and 1 | 1.2 | 1.0 for the flow, under 0.1 each for the rest |
 
-A bench's core-minutes are the sum of its runs' times from the deck's start to its log's end, and its wall minutes from its first start to its last end, all with 8 runs sharing the cores (run folders of the CI run). The 90 mismatch runs of the threshold and power-up benches take two thirds of the total, and about half of each threshold run goes into the reference's start-up before the sweeps begin (48 s of a 91 s run at tt, timed by hand on one deck).
+A bench's core-minutes are the sum of its runs' times from the deck's start to its log's end (for the project's own commands, from the command's start to its last file), and its wall minutes from its first start to its last end, all with 8 runs sharing the cores (run folders of the CI run). The 90 mismatch runs of the threshold and power-up benches take nearly two thirds of the total, and about half of each threshold run goes into the reference's start-up before the sweeps begin (48 s of a 91 s run at tt, timed by hand on one deck).
+
+Against the CI run of commit 1436e0b (2400 s, 294 core-minutes), the selftest and model benches are new (21 core-minutes), and the threshold and power-up benches take 124.5 and 88.7 core-minutes against 111.0 and 81.0. The top level now carries the test-bus switch, the sequencer in d_cosim and its buffers: one threshold deck run side by side on both tops, four runs sharing the cores, took 97 s against 92 s. The CI run of commit 25758b2, on the same circuit as 28df1b1, gave the same figures in the datasheet's table and took 3821 s and 458 core-minutes; we have not found what made that run slower.
 
 These were tried against the CI time, each on its own bench and corner before a CI run:
 

@@ -51,7 +51,7 @@ galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain
 
 ## Electrical characteristics
 
-Each figure is over the three corners of the specification: tt (typical models, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 1.32 V, 85 C, best-case ones), and over the conditions named. Min and max are the extremes over those corners, and typ is the tt figure. The source column says where a figure comes from: ext. for the whole circuit with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics; sch. for a block's schematic bench; model for the threshold model; flow for the OpenROAD flow; RTL for the logic benches. Every figure comes from the CI run of commit 25758b2 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), except the test-bus switch's rows marked design run, which come from `signoff sim` of its block bench at the three corners on the switch as committed in d3b6c6b.
+Each figure is over the three corners of the specification: tt (typical models, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 1.32 V, 85 C, best-case ones), and over the conditions named. Min and max are the extremes over those corners, and typ is the tt figure. The source column says where a figure comes from: ext. for the whole circuit with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics; sch. for a block's schematic bench; model for the threshold model; flow for the OpenROAD flow; RTL for the logic benches. Every figure comes from the CI run of commit 28df1b1 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), except the test-bus switch's rows marked design run, which come from `signoff sim` of its block bench at the three corners on the switch as committed in d3b6c6b.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ Each figure is over the three corners of the specification: tt (typical models, 
 
 ## Typical curves
 
-The plots are made by doc/plot_datasheet.py and doc/plot_cycle.py (`make plots`) from the run folders of the same CI run, and the dip plot from a run of the dips bench at the typical corner.
+The plots are made by doc/plot_datasheet.py and doc/plot_cycle.py (`make plots`) from the run folders of the same CI run, and the dip plot from a run of the dips bench at the typical corner. Remade from the CI run of commit 28df1b1 and that dip run, every plot came out byte for byte as committed.
 
 ![Thresholds against temperature](threshold_temperature.png)
 
@@ -116,7 +116,7 @@ Release delay at each corner for the four supply paths: a 10 mV/us crossing, a 1
 
 ![Reset against dip depth and width](dips.png)
 
-Time with RST_N below half VDD after a dip from 1.2 V with 100 ns edges, against the dip's bottom, for three widths at the bottom (typical corner; `signoff sim signoff/galvoltwatch.toml dips --corner tt --at width=0.2u,2u,10u`, the dip run of `make plots`, on the circuit of commit 25758b2).
+Time with RST_N below half VDD after a dip from 1.2 V with 100 ns edges, against the dip's bottom, for three widths at the bottom (typical corner; `signoff sim signoff/galvoltwatch.toml dips --corner tt --at width=0.2u,2u,10u`, the dip run of `make plots`, on the circuit of commit 28df1b1).
 
 ![Self-test](selftest_tt.png)
 

@@ -52,7 +52,7 @@ VREF's own noise dominates. Its pole (R3 of 2.1 MOhm with the 1 pF VREF capacito
 
 ## Figures
 
-From the model bench in the CI run of commit 25758b2 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), on the extracted gvw_ref_core, gvw_ota and gvw_cmp and the schematics of the other cells.
+From the model bench in the CI run of commit 28df1b1 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), on the extracted gvw_ref_core, gvw_ota and gvw_cmp and the schematics of the other cells.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -74,7 +74,7 @@ From the model bench in the CI run of commit 25758b2 (`signoff run signoff/galvo
 
 The model sits 3.0 to 3.4 mV above the whole circuit at every corner. Two parts of that are known at the typical corner. The whole circuit's trip is taken on a 2 mV/us ramp, and the threshold bench allows about 0.5 us of comparator delay, which lowers a trip by about 1 mV. VREF also reads 0.5014 V in the whole circuit just before the trip (a run of the same circuit and supply ramp saved at 43 us, with the supply at 1.050 V) against 0.5020 V in the reference deck, which is 1.2 mV at the threshold. The rest is not split. The simulated OTA gain is 10% above the equation's because VBE1 also falls with the core's current when the offset moves the PTAT current. The fast corner's yield is under the 99.9% of its stretch row, because its mean is 10.7 mV above the typical corner's and its sigma is 10.2 mV, close to the 1.0579 V mean and 10.35 mV sigma of the whole circuit's mismatch samples there.
 
-The bench took 4.2 core-minutes over the three corners in that run, most of it in the whole circuit's deck.
+The bench took 3.8 core-minutes over the three corners in that run, most of it in the whole circuit's deck.
 
 ## Planted fault
 

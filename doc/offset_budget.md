@@ -29,7 +29,7 @@ The code-4 tap is placed from the simulated VREF (the divider generator takes `-
 
 The OTA's residual grows at the fast corner because its DC loop gain falls to 36 dB (47 dB slow, 42 dB typical). Multiplied by 10.51 it would be 6.5 mV. The threshold bench at the fast corner reads 1.0468 V at 27 C, against 1.0459 V at the typical corner, so the residual is mostly cancelled by other shifts of that corner. We have not split the fast corner's shift further.
 
-Taken together, the deterministic spread of the falling threshold over the three corners and -40, 27 and 85 C is 1.0457 to 1.0568 V, 11.1 mV, against the 10 mV that the budget keeps for it (threshold bench, CI run of commit 1436e0b, extracted core). The mismatch samples' means move the same way (1.0471 V at tt, 1.0577 V at fast), and the window holds them with the spread below.
+Taken together, the deterministic spread of the falling threshold over the three corners and -40, 27 and 85 C is 1.0457 to 1.0570 V, 11.3 mV, against the 10 mV that the budget keeps for it (threshold bench, CI run of commit 28df1b1, extracted core). The mismatch samples' means move the same way (1.0471 V at tt, 1.0579 V at fast), and the window holds them with the spread below.
 
 ## Statistical offsets
 
@@ -92,8 +92,8 @@ The vth_fall_mc row runs the threshold bench in 30 mismatch samples at each corn
 |---|---|---|---|---|
 | tt | 1.0471 V | 9.98 mV | 1.0222 V | 1.0670 V |
 | slow | 1.0482 V | 9.69 mV | 1.0248 V | 1.0650 V |
-| fast | 1.0577 V | 10.36 mV | 1.0307 V | 1.0781 V |
+| fast | 1.0579 V | 10.35 mV | 1.0309 V | 1.0782 V |
 
-These come from the CI run of commit 1436e0b, on the extracted core. The run before it (commit a392229) gave 9.93, 10.64 and 10.37 mV with the same seeds. In that revision the timer released RST_N at the slow corner 50 to 55 us into the bench, in the middle of the falling sweep and close to the falling trips, and VREF moved by up to 7.2 mV between the two trips. The rebuilt timer releases before the sweep begins, VREF's move is now at most 3.4 mV, and the slow corner's sigma fell to 9.69 mV. We have not split that change further. The first cut gave 12.4, 11.9 and 13.1 mV with the same seeds on its schematics, and its highest sample at the fast corner was 1.0854 V. The fast corner's highest sample now sits 11.9 mV under 1.09 V, 7.3 mV further from it than in the first cut.
+These come from the CI run of commit 28df1b1, on the extracted core. The CI run of commit 1436e0b, before the test-bus switch and the sequencer joined the top level, gave the same figures at tt and slow, and at fast a mean of 1.0577 V, a sigma of 10.36 mV and samples from 1.0307 to 1.0781 V. The run before that (commit a392229) gave 9.93, 10.64 and 10.37 mV with the same seeds. In that revision the timer released RST_N at the slow corner 50 to 55 us into the bench, in the middle of the falling sweep and close to the falling trips, and VREF moved by up to 7.2 mV between the two trips. The rebuilt timer releases before the sweep begins, VREF's move is now at most 3.4 mV, and the slow corner's sigma fell to 9.69 mV. We have not split that change further. The first cut gave 12.4, 11.9 and 13.1 mV with the same seeds on its schematics, and its highest sample at the fast corner was 1.0854 V. The fast corner's highest sample now sits 11.8 mV under 1.09 V, 7.2 mV further from it than in the first cut.
 
 Every sample is inside the window at every corner. The sigma is above 10 mV at the fast corner, which stands in signoff/pending with its figure. What remains is the OTA pair and load (6.6 mV together), which the loop's phase margin ties to their present area, and the bipolar array (5.0 mV). The next step is a reference whose OTA offset reaches the threshold with less gain, such as a larger ratio with its own loop design, or an OTA with a front end that the loop's compensation can carry.
