@@ -76,8 +76,8 @@ The model sits 3.0 to 3.4 mV above the whole circuit at every corner. Two parts 
 
 The bench took 3.8 core-minutes over the three corners in that run, most of it in the whole circuit's deck.
 
-## Planted fault
+## Planted faults
 
 tests/faults/gvw_ref_core_r3_short.patch draws the seven left strips of R3 20 um short in layout/gvw_ref_core.py, so R3 and VREF fall by about 10%. The model's threshold reads 0.9460, 0.9472 and 0.9557 V at tt, slow and fast, against 0.9434, 0.9444 and 0.9530 V for the whole circuit, so the model_threshold row fails at every corner while model_agree still holds (`signoff sim` of the model bench on a patched copy of commit 25758b2).
 
-A first fault drew R1 20 um short, which raised the threshold to 1.129 V at the typical corner. At the slow corner the faulted circuit never left reset at 1.14 V, because its rising threshold was above the supply, so the whole-circuit deck found no falling trip and the bench stopped there. The fault check counts a bench that stops as no catch, so the fault was moved to R3, which lowers the threshold instead.
+tests/faults/gvw_ref_core_r1_short.patch, the first fault planted for the model, draws R1 20 um short, which raises the threshold to 1.129 V at the typical corner. At the slow corner the faulted circuit never leaves reset at 1.14 V, because its rising threshold is above the supply, so the whole-circuit deck finds no falling trip and the bench stops there. The fault check counts a bench that stops as no catch, so this fault stays in as a listed miss in signoff/pending, and the R3 fault, which lowers the threshold, was added beside it.
