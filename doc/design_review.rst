@@ -274,7 +274,8 @@ and its rule is kept in signoff/pending).
        and trtol 7 each stopped a run on a too-small step and were not kept (the
        README lists each attempt).
      - CI wall time and each bench's core-minutes in the README
-     - open: 2746 s, with 334 core-minutes in the circuit's configuration
+     - open: 2906 s (CI run of commit a839e50), with 352 core-minutes in the
+       circuit's configuration
        (signoff/pending)
    * - R25
      - The kit's LU.b check passes the 288-unit bipolar array, since it counts

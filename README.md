@@ -140,26 +140,26 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make budget` | the Pelgrom offset budget |
 | `make plots` | the datasheet's plots, from the run folders of `make signoff` and a run of the dip bench |
 
-CI (`.ci/run`) installs what it uses, netlists and draws everything from source, runs `make test`, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 2746 s (CI run of commit 28df1b1), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took 2694 s of it (2564 s for its rows, with 334 core-minutes in its benches, and 130 s for its three planted faults), and the three drawn blocks' configurations (DRC, LVS, extraction, their rows and the comparator's planted fault) about 40 s together, by the times their items print.
+CI (`.ci/run`) installs what it uses, netlists and draws everything from source, runs `make test`, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 2906 s (CI run of commit a839e50), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took 2853 s of it (2705 s for its rows, with 352 core-minutes in its benches, and 148 s for its four planted faults), and the three drawn blocks' configurations (DRC, LVS, extraction, their rows and the comparator's planted fault) about 40 s together, by the times their items print. That run printed the same figures as the run of commit 28df1b1 that the results above come from.
 
 | Bench | Runs | Core-minutes | Wall minutes |
 |---|---|---|---|
-| threshold | 99 | 124.5 | 16.4 |
-| powerup | 93 | 88.7 | 11.4 |
-| dwell | 18 | 41.7 | 7.6 |
-| selftest | 3 | 17.2 | 6.6 |
-| trim_hyst | 9 | 11.2 | 2.2 |
-| graze | 6 | 9.4 | 2.0 |
-| cycle | 3 | 8.5 | 3.1 |
-| release_ramp | 3 | 6.7 | 2.3 |
-| supply, brownout, release, release_step, release_hold | 3 each | 14.9 | 1.1 to 1.6 each |
-| model | 3 | 3.8 | 1.0 to 1.6 each |
-| startup, latch_paths, lowlatch, headroom, startup_offset, latch, vddmin, refloop | 1 to 3 each | 6.5 | under 1 each |
-| flow, logic, logic_reset, vbe_spread, rules | 1, 1, 1, 30 and 1 | 1.2 | 1.0 for the flow, under 0.1 each for the rest |
+| threshold | 99 | 127.6 | 17.0 |
+| powerup | 93 | 93.7 | 12.1 |
+| dwell | 18 | 45.2 | 8.5 |
+| selftest | 3 | 18.5 | 6.8 |
+| trim_hyst | 9 | 11.7 | 2.4 |
+| graze | 6 | 11.1 | 2.6 |
+| cycle | 3 | 8.3 | 3.0 |
+| release_ramp | 3 | 7.2 | 2.7 |
+| supply, brownout, release, release_step, release_hold | 3 each | 16.7 | 1.1 to 1.6 each |
+| model | 3 | 3.3 | 0.9 to 1.4 each |
+| startup, latch_paths, lowlatch, headroom, startup_offset, latch, vddmin, refloop | 1 to 3 each | 7.4 | under 1 each |
+| flow, logic, logic_reset, vbe_spread, rules | 1, 1, 1, 30 and 1 | 1.4 | 1.1 for the flow, 0.2 or less each for the rest |
 
 A bench's core-minutes are the sum of its runs' times from the deck's start to its log's end (for the project's own commands, from the command's start to its last file), and its wall minutes from its first start to its last end, all with 8 runs sharing the cores (run folders of the CI run). The 90 mismatch runs of the threshold and power-up benches take nearly two thirds of the total, and about half of each threshold run goes into the reference's start-up before the sweeps begin (48 s of a 91 s run at tt, timed by hand on one deck).
 
-Against the CI run of commit 1436e0b (2400 s, 294 core-minutes), the selftest and model benches are new (21 core-minutes), and the threshold and power-up benches take 124.5 and 88.7 core-minutes against 111.0 and 81.0. The top level now carries the test-bus switch, the sequencer in d_cosim and its buffers: one threshold deck run side by side on both tops, four runs sharing the cores, took 97 s against 92 s. The CI run of commit 25758b2, on the same circuit as 28df1b1, gave the same figures in the datasheet's table and took 3821 s and 458 core-minutes; we have not found what made that run slower.
+Against the CI run of commit 1436e0b (2400 s, 294 core-minutes), the selftest and model benches are new (22 core-minutes), and the threshold and power-up benches take 127.6 and 93.7 core-minutes against 111.0 and 81.0. The top level now carries the test-bus switch, the sequencer in d_cosim and its buffers: one threshold deck run side by side on both tops, four runs sharing the cores, took 97 s against 92 s. The same circuit took 2746 s and 334 core-minutes in the CI run of commit 28df1b1, with one planted fault fewer, and 3821 s and 458 core-minutes in that of commit 25758b2; we have not found what made the run of 25758b2 slower.
 
 These were tried against the CI time, each on its own bench and corner before a CI run:
 

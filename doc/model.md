@@ -74,10 +74,10 @@ From the model bench in the CI run of commit 28df1b1 (`signoff run signoff/galvo
 
 The model sits 3.0 to 3.4 mV above the whole circuit at every corner. Two parts of that are known at the typical corner. The whole circuit's trip is taken on a 2 mV/us ramp, and the threshold bench allows about 0.5 us of comparator delay, which lowers a trip by about 1 mV. VREF also reads 0.5014 V in the whole circuit just before the trip (a run of the same circuit and supply ramp saved at 43 us, with the supply at 1.050 V) against 0.5020 V in the reference deck, which is 1.2 mV at the threshold. The rest is not split. The simulated OTA gain is 10% above the equation's because VBE1 also falls with the core's current when the offset moves the PTAT current. The fast corner's yield is under the 99.9% of its stretch row, because its mean is 10.7 mV above the typical corner's and its sigma is 10.2 mV, close to the 1.0579 V mean and 10.35 mV sigma of the whole circuit's mismatch samples there.
 
-The bench took 3.8 core-minutes over the three corners in that run, most of it in the whole circuit's deck.
+The bench took 3.8 core-minutes over the three corners in that run (3.3 in the CI run of commit a839e50, with the same figures), most of it in the whole circuit's deck.
 
 ## Planted faults
 
 tests/faults/gvw_ref_core_r3_short.patch draws the seven left strips of R3 20 um short in layout/gvw_ref_core.py, so R3 and VREF fall by about 10%. The model's threshold reads 0.9460, 0.9472 and 0.9557 V at tt, slow and fast, against 0.9434, 0.9444 and 0.9530 V for the whole circuit, so the model_threshold row fails at every corner while model_agree still holds (`signoff sim` of the model bench on a patched copy of commit 25758b2).
 
-tests/faults/gvw_ref_core_r1_short.patch, the first fault planted for the model, draws R1 20 um short, which raises the threshold to 1.129 V at the typical corner. At the slow corner the faulted circuit never leaves reset at 1.14 V, because its rising threshold is above the supply, so the whole-circuit deck finds no falling trip and the bench stops there. The fault check counts a bench that stops as no catch, so this fault stays in as a listed miss in signoff/pending, and the R3 fault, which lowers the threshold, was added beside it.
+tests/faults/gvw_ref_core_r1_short.patch, the first fault planted for the model, draws R1 20 um short, which raises the model's threshold to 1.1294 V at the typical corner, against 1.1257 V for the whole circuit (the fault's run in the CI run of commit a839e50). At the slow corner the faulted circuit never leaves reset at 1.14 V, because its rising threshold is above the supply, so the whole-circuit deck finds no falling trip and the bench stops there. The fault check counts a bench that stops as no catch, so this fault stays in as a listed miss in signoff/pending, and the R3 fault, which lowers the threshold, was added beside it.
