@@ -2,6 +2,8 @@
 import argparse
 from pathlib import Path
 
+from release_blocks import draw
+
 # THRESHOLDS
 VREF = 0.500          # V, the reference the taps are set for
 FALL_CODE4 = 1.045    # V, falling threshold at trim code 4
@@ -19,7 +21,6 @@ WIDTH_LOSS = 0.08     # um, model width reduction
 HEADS = 160.0         # Ohm um, both contact heads together
 GRID = 0.005          # um
 
-HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 MOS_FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
 
 
@@ -67,105 +68,70 @@ def achieved(string):
 
 
 # SCHEMATIC TEXT
-class Sheet:
-    def __init__(self):
-        self.lines = []
-        self.labels = 0
-
-    def text(self, words, x, y, size=0.2):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
-
-    def label(self, net, x, y):
-        self.labels += 1
-        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} sig_type=std_logic lab={net}}}")
-
-    def pin(self, kind, number, net, y):
-        self.lines.append(f"C {{{kind}.sym}} -400 {y} 0 0 {{name=p{number} lab={net}}}")
-
-    def mos(self, kind, name, x, y, drain, gate, source, w, l, note, ng=1):
-        finger = w / ng
-        inner = (ng - 1) / 2
-        area = finger * (0.34 + inner * 0.38)
-        perimeter = 2 * (finger * (inner + 1) + 0.34 + inner * 0.38)
-        body = "VSS" if kind == "n" else "VDD"
-        self.lines.append(
-            f"C {{sg13g2_pr/sg13_lv_{kind}mos.sym}} {x} {y} 0 0 {{name={name} l={l:g}u w={w:g}u ng={ng} m=1 "
-            f"model=sg13_lv_{kind}mos spiceprefix=X\n{MOS_FORMAT}\n"
-            f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u}}")
-        top, bottom = (drain, source) if kind == "n" else (source, drain)
-        self.label(top, x + 20, y - 30)
-        self.label(gate, x - 20, y)
-        self.label(bottom, x + 20, y + 30)
-        self.label(body, x + 20, y)
-        self.text(note, x + 40, y - 50, 0.15)
-
-    def resistor(self, name, x, y, upper, lower, length, note):
-        self.lines.append(
-            f"C {{sg13g2_pr/rhigh.sym}} {x} {y} 0 0 {{name={name} w={WIDTH:g}e-6 l={length:.4g}e-6 "
-            f"model=rhigh body=VSS spiceprefix=X b=0 m=1}}")
-        self.label(upper, x, y - 30)
-        self.label(lower, x, y + 30)
-        self.text(note, x + 20, y - 10, 0.15)
-
-    def wire_load(self, name, x, y, net, farads):
-        self.lines.append(
-            f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={farads} spiceprefix=X}}")
-        self.label(net, x, y - 30)
-        self.label("VSS", x, y + 30)
+def mos(kind, name, drain, gate, source, w, l, note, ng=1):
+    finger = w / ng
+    inner = (ng - 1) / 2
+    area = finger * (0.34 + inner * 0.38)
+    perimeter = 2 * (finger * (inner + 1) + 0.34 + inner * 0.38)
+    body = "VSS" if kind == "n" else "VDD"
+    attrs = (f"name={name} l={l:g}u w={w:g}u ng={ng} m=1 model=sg13_lv_{kind}mos spiceprefix=X\n{MOS_FORMAT}\n"
+             f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u")
+    return dict(kind=f"{kind}mos", name=name, nets=dict(D=drain, G=gate, S=source, B=body), note=note,
+                symbol=f"sg13g2_pr/sg13_lv_{kind}mos.sym", attrs=attrs)
 
 
-def inverter(sheet, name, x, y, source, out, note):
-    sheet.mos("p", f"MP{name}", x, y, out, source, "VDD", 0.5, 0.13, note)
-    sheet.mos("n", f"MN{name}", x, y + 100, out, source, "VSS", 0.3, 0.13, note)
+def resistor(name, upper, lower, length):
+    attrs = f"name={name} w={WIDTH:g}e-6 l={length:.4g}e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1"
+    return dict(kind="rhigh", name=name, nets=dict(P=upper, M=lower), symbol="sg13g2_pr/rhigh.sym", attrs=attrs)
 
 
-def nor(sheet, name, x, y, inputs, out, note):
-    stack = ["VDD"] + [f"{out}_stack{i}" for i in range(1, len(inputs))] + [out]
-    for i, net in enumerate(inputs):
-        sheet.mos("p", f"MP{name}_{i}", x, y + 80 * i, stack[i + 1], net, stack[i], 0.5, 0.13, note)
-        sheet.mos("n", f"MN{name}_{i}", x + 160, y + 80 * i, out, net, "VSS", 0.3, 0.13, note)
+def wire_load(name, net, farads):
+    return dict(kind="cpara", name=name, nets=dict(c0=net, c1="VSS"), note="",
+                symbol="sg13g2_pr/cap_cpara.sym", attrs=f"name={name} model=cparasitic C={farads} spiceprefix=X")
 
 
-def gate_pair(sheet, tap, select, x, y):
-    sheet.mos("n", f"MN{tap}", x, y, tap, select, "TAP", 0.5, 0.5, "long L for low Vth at 0.95 V")
-    sheet.mos("p", f"MP{tap}", x + 160, y, tap, f"{select}_b", "TAP", 0.5, 0.5, "pairs the NMOS below 0.5 V")
+# LAYOUT
+# The string runs down columns of PIECES_A_COLUMN pieces. The rhigh symbol
+# prints its unevaluated R= expression about 900 units wide below each piece,
+# so columns sit 1000 apart.
+PIECES_A_COLUMN = 26
+PIECE_PITCH = 70
+COLUMN_PITCH = 1000
+BLOCK_ROWS = (130, 280, 430, 580)
+DECODER_BANDS = (2300, 3250)
 
 
 def build(string, vref):
-    sheet = Sheet()
-    sheet.text(f"Generated by xschem/divider_string.py for VREF = {vref:.4f} V. "
-               "Edit the script and run it again, not this file.", -400, -500, 0.3)
-
-    # PORTS
-    ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "TRIM0"), ("ipin", "TRIM1"), ("ipin", "TRIM2"),
-             ("ipin", "HYS"), ("ipin", "TEST_EN"), ("ipin", "TEST_SEL"), ("opin", "TAP")]
-    for number, (kind, net) in enumerate(ports, 1):
-        sheet.pin(kind, number, net, -400 + 30 * number)
+    devices, places, notes = [], {}, []
 
     # STRING
-    sheet.text("RHIGH STRING", 0, -200, 0.3)
     index = 0
     for upper, lower, count, length in string:
         nodes = [upper] + [f"{lower}_piece{i}" for i in range(1, count)] + [lower]
         what = "R_HYS" if lower == "VSS" else f"{upper} to {lower}"
+        first = index
         for i in range(count):
-            x, y = 300 * (index // 24), 100 * (index % 24)
+            column, row = divmod(index, PIECES_A_COLUMN)
             index += 1
-            sheet.resistor(f"R{index}", x, y, nodes[i], nodes[i + 1], length,
-                           f"{what}, {count} x {piece_ohms(length) / 1e3:.2f}k")
+            devices.append(resistor(f"R{index}", nodes[i], nodes[i + 1], length))
+            places[f"R{index}"] = (COLUMN_PITCH * column, 250 + PIECE_PITCH * row)
+        x, y = places[f"R{first + 1}"]
+        notes.append(([f"R{i + 1}" for i in range(first, index)],
+                      f"R{first + 1} to R{index}, {what}, {count} x {piece_ohms(length) / 1e3:.2f}k",
+                      x + 180, y - 20))
+    right = COLUMN_PITCH * ((index - 1) // PIECES_A_COLUMN) + COLUMN_PITCH
 
     # HYSTERESIS SWITCH
-    right = 300 * (index // 24 + 1)
-    sheet.text("HYSTERESIS SWITCH", right, -200, 0.3)
-    sheet.mos("n", "MHYS", right, 0, "bottom", "HYS", "VSS", 2, 0.13,
-              "under 3k at slow, -40 C, 0.95 V", ng=2)
+    devices.append(mos("n", "MHYS", "bottom", "HYS", "VSS", 2, 0.13, "under 3k at slow, -40 C, 0.95 V", ng=2))
+    places["MHYS"] = (right + 100, 1900)
 
     # DECODER
-    x0 = right + 400
-    sheet.text("DECODER", x0, -200, 0.3)
     inputs = ["TRIM0", "TRIM1", "TRIM2", "TEST_EN", "TEST_SEL"]
     for i, net in enumerate(inputs):
-        inverter(sheet, net, x0, 300 * i, net, f"{net.lower()}_b", "logic, static")
+        devices.append(mos("p", f"MP{net}", f"{net.lower()}_b", net, "VDD", 0.5, 0.13, "logic, static"))
+        devices.append(mos("n", f"MN{net}", f"{net.lower()}_b", net, "VSS", 0.3, 0.13, "logic, static"))
+        places[f"MP{net}"] = (300 * i, DECODER_BANDS[0] + BLOCK_ROWS[0])
+        places[f"MN{net}"] = (300 * i, DECODER_BANDS[0] + BLOCK_ROWS[3])
     selects = []
     for code in range(8):
         bits = [f"TRIM{b}" if not code >> b & 1 else f"trim{b}_b" for b in (2, 1, 0)]
@@ -173,24 +139,49 @@ def build(string, vref):
     selects.append(("tlo", "sel_lo", ["test_en_b", "TEST_SEL"]))
     selects.append(("thi", "sel_hi", ["test_en_b", "test_sel_b"]))
     for i, (_, select, bits) in enumerate(selects):
-        x, y = x0 + 400 + 700 * (i // 4), 500 * (i % 4)
-        nor(sheet, select, x, y, bits, select, "logic, static")
-        inverter(sheet, select, x + 400, y, select, f"{select}_b", "logic, static")
+        band, slot = divmod(i + 2, 6)
+        x0, y0 = 900 * slot - 300, DECODER_BANDS[band]
+        if band == 0:
+            x0 += 300
+        stack = ["VDD"] + [f"{select}_stack{k}" for k in range(1, len(bits))] + [select]
+        for k, net in enumerate(bits):
+            devices.append(mos("p", f"MP{select}_{k}", stack[k + 1], net, stack[k], 0.5, 0.13, "logic, static"))
+            devices.append(mos("n", f"MN{select}_{k}", select, net, "VSS", 0.3, 0.13, "logic, static"))
+            places[f"MP{select}_{k}"] = (x0 + 300, y0 + BLOCK_ROWS[k])
+            places[f"MN{select}_{k}"] = (x0 + 550, y0 + BLOCK_ROWS[k] + 60)
+        devices.append(mos("p", f"MP{select}", f"{select}_b", select, "VDD", 0.5, 0.13, "logic, static"))
+        devices.append(mos("n", f"MN{select}", f"{select}_b", select, "VSS", 0.3, 0.13, "logic, static"))
+        places[f"MP{select}"] = (x0 + 850, y0 + BLOCK_ROWS[0])
+        places[f"MN{select}"] = (x0 + 850, y0 + BLOCK_ROWS[3])
 
     # TAP MUX
-    x1 = x0 + 400 + 700 * 3
-    sheet.text("TAP MUX", x1, -200, 0.3)
     for i, (tap, select, _) in enumerate(selects):
-        gate_pair(sheet, tap, select, x1, 200 * i)
+        devices.append(mos("n", f"MN{tap}", tap, select, "TAP", 0.5, 0.5, "long L for low Vth at 0.95 V"))
+        devices.append(mos("p", f"MP{tap}", tap, f"{select}_b", "TAP", 0.5, 0.5, "pairs the NMOS below 0.5 V"))
+        places[f"MN{tap}"] = (right + 100, 150 + 170 * i)
+        places[f"MP{tap}"] = (right + 400, 150 + 170 * i)
 
     # WIRE LOADS
-    x2 = x1 + 500
-    sheet.text("WIRE LOADS", x2, -200, 0.3)
     for i, (tap, _, _) in enumerate(selects):
-        sheet.wire_load(f"C{i + 1}", x2, 100 * i, tap, "4f")
-    sheet.wire_load("C11", x2 + 100, 0, "TAP", "5f")
-    sheet.wire_load("C12", x2 + 100, 100, "bottom", "3f")
-    return HEADER + "\n".join(sheet.lines) + "\n"
+        devices.append(wire_load(f"C{i + 1}", tap, "4f"))
+        places[f"C{i + 1}"] = (right + 720, 180 + 170 * i)
+    devices.append(wire_load("C11", "TAP", "5f"))
+    places["C11"] = (right + 720, 1850)
+    devices.append(wire_load("C12", "bottom", "3f"))
+    places["C12"] = (right + 400, 1900)
+
+    notice = (f"Generated by xschem/divider_string.py for VREF = {vref:.4f} V. "
+              "Edit the script and run it again, not this file.")
+    ports = [("io", "VDD"), ("io", "VSS"), ("in", "TRIM0"), ("in", "TRIM1"), ("in", "TRIM2"),
+             ("in", "HYS"), ("in", "TEST_EN"), ("in", "TEST_SEL"), ("out", "TAP")]
+    port_places = {net: ("left", DECODER_BANDS[0] + 200 + 40 * i)
+                   for i, net in enumerate(["TRIM0", "TRIM1", "TRIM2", "TEST_EN", "TEST_SEL"])}
+    port_places["HYS"] = ("left", 2050)
+    port_places["TAP"] = ("right", 900)
+    bands = [(0, 2100), (DECODER_BANDS[0], DECODER_BANDS[0] + 800), (DECODER_BANDS[1], DECODER_BANDS[1] + 800)]
+    names = [tap for tap, _, _ in selects] + ["bottom"] + [s for _, s, _ in selects] + [f"{s}_b" for _, s, _ in selects]
+    names += [f"{net.lower()}_b" for net in inputs]
+    return draw(notice, ports, devices, places, port_places, bands, names, notes)
 
 
 def main():
