@@ -1,11 +1,12 @@
-galvoltwatch brown-out, 1.2 to 0.95 V in 1 us
-* The fall starts from the corner's supply {vdd}, which is 1.2 V at the typical corner.
+galvoltwatch brown-out, a fall to the bottom of the supply range in 1 us
+* The fall runs from the corner's supply {vdd} (1.2 V at the typical corner) to
+* {vfloor} (0.95 V).
 .include spice/galvoltwatch.spice
 .include benches/dut.spice
 
 * SUPPLY
 * Released at {vdd} well before the fall at 70 us, whose start is the time origin.
-vsupply supply 0 pwl(0 0 10u {vdd} 70u {vdd} 71u 0.95 80u 0.95)
+vsupply supply 0 pwl(0 0 10u {vdd} 70u {vdd} 71u {vfloor} 80u {vfloor})
 rsupply supply vdd 10
 
 .control

@@ -3,11 +3,12 @@ galvoltwatch whole cycle: power-up, release, brown-out, recovery, power-down
 .include benches/dut.spice
 
 * SUPPLY
-* 0 to 1.32 V in 50 us, down to the corner's supply {vdd} (1.2 V typical), a
-* fall to 0.95 V in 1 us at 120 us, back to {vdd} at 135 us, and a power-down
-* to 0 V in 50 us from 185 us.
-vsupply supply 0 pwl(0 0 50u 1.32 110u 1.32 115u {vdd} 120u {vdd} 121u 0.95 135u 0.95 136u {vdd} 185u {vdd} 235u 0)
+* 0 to {vtop} (1.32 V) in 50 us, down to the corner's supply {vdd} (1.2 V
+* typical), a fall to {vfloor} (0.95 V) in 1 us at 120 us, back to {vdd} at
+* 135 us, and a power-down to 0 V in 50 us from 185 us.
+vsupply supply 0 pwl(0 0 50u {vtop} 110u {vtop} 115u {vdd} 120u {vdd} 121u {vfloor} 135u {vfloor} 136u {vdd} 185u {vdd} 235u 0)
 rsupply supply vdd 10
+.csparam refok_lost = {0.5*vfloor}
 
 .control
 save v(vdd) v(rst_n) v(xdut.cmp_ok) v(xdut.ref_ok)
@@ -47,7 +48,7 @@ meas tran t_rerelease when v(rst_n)=half rise=1 from=122u
 meas tran t_recross when v(xdut.cmp_ok)=half rise=last from=122u to=$&t_rerelease
 meas tran refok_low min v(xdut.ref_ok) from=120u to=$&t_rerelease
 * REF_OK normally holds through the dip; where it fell, its rise counts too.
-if refok_low < 0.5*0.95
+if refok_low < refok_lost
   meas tran t_rerefok when v(xdut.ref_ok)=half rise=last from=122u to=$&t_rerelease
   if t_rerefok > t_recross
     let t_recross = t_rerefok

@@ -4,16 +4,20 @@ galvoltwatch reset response to supply dips of one width and six depths
 
 * SUPPLY
 * Released at {vdd} by 40 us, then a dip every 60 us to each bottom in turn,
-* with 100 ns edges and {width} at the bottom.
+* with 100 ns edges and {width} at the bottom. The bottoms are 1.10, 1.06, 1.03,
+* 1.00, 0.90 and 0.70 V, set from {vfloor} and the span to {vnom}.
 .param width=1u
+.param span = {vnom - vfloor}
+.param d1 = {vfloor + 0.6*span} d2 = {vfloor + 0.44*span} d3 = {vfloor + 0.32*span}
+.param d4 = {vfloor + 0.2*span} d5 = {vfloor - 0.2*span} d6 = {vfloor - span}
 .param t1=50u t2=110u t3=170u t4=230u t5=290u t6=350u
 vsupply supply 0 pwl(0 0 10u {vdd}
-+ {t1} {vdd} {t1+0.1u} 1.10 {t1+0.1u+width} 1.10 {t1+0.2u+width} {vdd}
-+ {t2} {vdd} {t2+0.1u} 1.06 {t2+0.1u+width} 1.06 {t2+0.2u+width} {vdd}
-+ {t3} {vdd} {t3+0.1u} 1.03 {t3+0.1u+width} 1.03 {t3+0.2u+width} {vdd}
-+ {t4} {vdd} {t4+0.1u} 1.00 {t4+0.1u+width} 1.00 {t4+0.2u+width} {vdd}
-+ {t5} {vdd} {t5+0.1u} 0.90 {t5+0.1u+width} 0.90 {t5+0.2u+width} {vdd}
-+ {t6} {vdd} {t6+0.1u} 0.70 {t6+0.1u+width} 0.70 {t6+0.2u+width} {vdd})
++ {t1} {vdd} {t1+0.1u} {d1} {t1+0.1u+width} {d1} {t1+0.2u+width} {vdd}
++ {t2} {vdd} {t2+0.1u} {d2} {t2+0.1u+width} {d2} {t2+0.2u+width} {vdd}
++ {t3} {vdd} {t3+0.1u} {d3} {t3+0.1u+width} {d3} {t3+0.2u+width} {vdd}
++ {t4} {vdd} {t4+0.1u} {d4} {t4+0.1u+width} {d4} {t4+0.2u+width} {vdd}
++ {t5} {vdd} {t5+0.1u} {d5} {t5+0.1u+width} {d5} {t5+0.2u+width} {vdd}
++ {t6} {vdd} {t6+0.1u} {d6} {t6+0.1u+width} {d6} {t6+0.2u+width} {vdd})
 rsupply supply vdd 10
 
 .control

@@ -21,9 +21,9 @@ xpcs ibs pscaled VDD VDD sg13_lv_pmos w=4u l=10u ng=1 m=1 as=1.36p ad=1.36p ps=8
 xw_ibs ibs 0 cparasitic C=15f
 
 * SUPPLY FALL
-* VDD falls from 1.2 to 0.95 V in 1 us, and the tap follows it as the code-4
+* VDD falls from {vnom} to {vfloor} in 1 us, and the tap follows it as the code-4
 * tap of the divider would.
-vfall VDDF 0 pwl(0 1.2 8u 1.2 9u 0.95 20u 0.95)
+vfall VDDF 0 pwl(0 {vnom} 8u {vnom} 9u {vfloor} 20u {vfloor})
 fscalef pfall 0 vrmeas 1
 xpdf pfall pfall VDDF VDDF sg13_lv_pmos w=4u l=10u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpcf ibf pfall VDDF VDDF sg13_lv_pmos w=4u l=10u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -32,6 +32,10 @@ xw_ibz ibz 0 cparasitic C=15f
 xw_outz outz 0 cparasitic C=8f
 xloadz noutz outz VZ VZ 0 sg13g2_nand2_1
 
+.csparam nominal_supply = {vnom}
+.csparam floor_supply = {vfloor}
+.csparam top_supply = {vtop}
+
 * Its DC sweeps take the default reltol: at 1e-5 every point at the slow
 * corner fell back to gmin stepping.
 .option gmin=1e-15 reltol=1e-4
@@ -53,23 +57,23 @@ op
 let idd_low = -i(vsup)*1e6
 echo "idd_low_ua = $&idd_low"
 
-alter vsup dc=1.2
-alter vbsup dc=1.2
+alter vsup dc=$&nominal_supply
+alter vbsup dc=$&nominal_supply
 dc vtap 0.48 0.52 20u
 meas dc vtrip when v(out)=v(half) cross=1
 meas dc vneg find v(inn) at=0.5
 let trip = (vtrip - vneg)*1000
 set trip_high = "$&trip"
 
-alter vsup dc=0.95
-alter vbsup dc=0.95
+alter vsup dc=$&floor_supply
+alter vbsup dc=$&floor_supply
 dc vtap 0.48 0.52 20u
 meas dc vtrip when v(out)=v(half) cross=1
 meas dc vneg find v(inn) at=0.5
 let trip = (vtrip - vneg)*1000
 set trip_low = "$&trip"
 
-dc vzero 0.5 1.32 10m
+dc vzero 0.5 $&top_supply 10m
 let share = 100*v(outz)/v(VZ)
 meas dc share_max max share
 echo "out_zero_bias_pct = $&share_max"

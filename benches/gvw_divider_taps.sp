@@ -31,6 +31,9 @@ rref ref inn 2.1meg
 xcmp VDDC 0 tap inn ib out gvw_cmp
 
 .option gmin=1e-15
+.csparam nominal_supply = {vnom}
+.csparam floor_supply = {vfloor}
+.csparam sweep_low = {vfloor - 0.2*(vnom - vfloor)}
 .control
 save v(tap) v(VDD) v(xdiv.bottom) i(vsup)
 
@@ -44,14 +47,14 @@ foreach code 0 1 2 3 4 5 6 7
   alter et1 gain=$&b1
   alter et2 gain=$&b2
   alter ehys gain=0
-  dc vsup 0.9 1.2 2m
+  dc vsup $&sweep_low $&nominal_supply 2m
   meas dc vfall when v(tap)=0.5 cross=1
   let ratio = 0.5/vfall
   echo "ratio_fall_c$code = $&ratio"
   echo "vth_fall_c$code = $&vfall"
   set fall = "$&vfall"
   alter ehys gain=1
-  dc vsup 0.9 1.2 2m
+  dc vsup $&sweep_low $&nominal_supply 2m
   meas dc vrise when v(tap)=0.5 cross=1
   let ratio = 0.5/vrise
   let hyst = (vrise - $fall)*1000
@@ -88,26 +91,26 @@ end
 alter eten gain=0
 alter et2 gain=1
 alter ehys gain=0
-alter vsup dc=1.2
+alter vsup dc=$&nominal_supply
 op
 let istring = -i(vsup)*1e6
 echo "string_ua = $&istring"
 alter ehys gain=1
-alter vsup dc=0.95
+alter vsup dc=$&floor_supply
 op
 let iswitch = -i(vsup) - v(xdiv.bottom)/70.1k
 let ron = v(xdiv.bottom)/iswitch
 echo "switch_ohms = $&ron"
 
 * TAP LAG DURING A SUPPLY FALL
-* Code 4, HYS low, VDD from 1.2 to 0.95 V in 1 us. The lag is the time from
+* Code 4, HYS low, VDD from {vnom} to {vfloor} in 1 us. The lag is the time from
 * VDD passing the static threshold to the tap passing 0.500 V.
 alter ehys gain=0
-alter vsup dc=1.2
+alter vsup dc=$&nominal_supply
 op
 let vth4 = 0.5*v(VDD)/v(tap)
 set vth4 = "$&vth4"
-alter @vsup[pwl] = [ 0 1.2 1u 1.2 2u 0.95 3u 0.95 ]
+alter @vsup[pwl] = [ 0 $&nominal_supply 1u $&nominal_supply 2u $&floor_supply 3u $&floor_supply ]
 tran 2n 3u
 meas tran t_supply when v(VDD)=$vth4 fall=1
 meas tran t_tap when v(tap)=0.5 fall=1

@@ -14,7 +14,7 @@ vinp INP 0 dc 0.53 ac 1
 * holds OUT at VDD - 0.42 V, where the core's PMOS gate line sits in the
 * reference loop, with INN near 0.53 V.
 eshift fbx 0 OUT 0 1
-vshift fbx fb dc {vdd-0.95}
+vshift fbx fb dc {vdd - 0.42 - 0.53}
 rservo fb INN 1meg
 cservo INN 0 1k
 

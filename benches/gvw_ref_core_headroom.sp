@@ -1,4 +1,4 @@
-headroom: reference against supply, ramped down from 1.32 V
+headroom: reference against supply, ramped down from the top of the supply range
 * BLOCKS
 xcore VDD 0 vg va vb vref ib_ota ib_cmp ib_tmr ib_su gvw_ref_core
 xota VDD 0 vb va vg ib_ota ota_mir gvw_ota
@@ -10,18 +10,22 @@ xtmrd ib_tmr VDD 0 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68
 xrefok_load ref_ok_n ref_ok VDD 0 sg13g2_inv_1
 
 * SUPPLY
-* Up to the corner supply, then to 1.32 V to settle, then down to 0.80 V at
-* 2 mV/us, which is slow against the loop's settling, so VREF follows the supply.
+* Up to the corner supply, then to {vtop} to settle, then down to 0.80 V (0.6 of
+* the span to {vnom} below {vfloor}) at 2 mV/us, which is slow against the
+* loop's settling, so VREF follows the supply.
 * A transient starts from the power-up itself, where an operating point could
 * land in the core's other state.
-vsup sup 0 pwl(0 0 1u {vdd} 20u {vdd} 25u 1.32 45u 1.32 305u 0.80)
+.param bottom = {vfloor - 0.6*(vnom - vfloor)}
+vsup sup 0 pwl(0 0 1u {vdd} 20u {vdd} 25u {vtop} 45u {vtop} 305u {bottom})
 rsup sup VDD 10
 .save v(VDD) v(vref)
+.csparam nominal_supply = {vnom}
+.csparam floor_supply = {vfloor}
 
 .control
 tran 100n 305u
-meas tran t_hi when v(VDD)=1.2 fall=1
-meas tran t_lo when v(VDD)=0.95 fall=1
+meas tran t_hi when v(VDD)=$&nominal_supply fall=1
+meas tran t_lo when v(VDD)=$&floor_supply fall=1
 meas tran vref_hi find v(vref) at=t_hi
 meas tran vref_lo find v(vref) at=t_lo
 let shift = 1000*abs(vref_hi - vref_lo)

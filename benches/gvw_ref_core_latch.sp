@@ -1,8 +1,8 @@
-gvw_ref_core low-supply latch, supply down to 0.80 V and back up
+gvw_ref_core low-supply latch, supply down below the range and back up
 * Below about 0.98 V at the slow corner the reference has a second stable
 * state: VG near VSS, the core and its self-biased OTA at high current, and the
 * OTA's PMOS load out of headroom, so VREF sits near VDD. The supply falls from
-* {vdd} to 0.80 V in 80 us and rises to 1.32 V at 5 mV/us, and the highest
+* {vdd} to 0.80 V in 80 us and rises to {vtop} at 5 mV/us, and the highest
 * supply at which VREF still sits in that state is printed (0 where it never
 * does).
 * BLOCKS
@@ -16,7 +16,8 @@ xtmrd ib_tmr VDD 0 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68
 xrefok_load ref_ok_n ref_ok VDD 0 sg13g2_inv_1
 
 * SUPPLY
-vsupply supply 0 pwl(0 0 1u {vdd} 40u {vdd} 120u 0.8 130u 0.8 234u 1.32)
+.param bottom = {vfloor - 0.6*(vnom - vfloor)}
+vsupply supply 0 pwl(0 0 1u {vdd} 40u {vdd} 120u {bottom} 130u {bottom} 234u {vtop})
 rsupply supply VDD 10
 
 .control

@@ -1,7 +1,8 @@
 gvw_ref_core supply paths inside the operating range
 * The reference's latched state (VG near VSS, VREF near VDD) exists only below
 * about 0.9 V at the slow corner. Here the supply powers up to the corner's
-* supply in 1 us and then moves only inside 1.14 to 1.32 V, on 100 ns and 1 us
+* supply in 1 us and then moves only inside the operating range (1.14 to
+* 1.32 V, 0.95 {vnom} to {vtop}), on 100 ns and 1 us
 * edges, a slow ramp and a ringing settle, and the time that VREF spends in the
 * latched state after the power-up has settled is printed.
 * BLOCKS
@@ -15,10 +16,12 @@ xtmrd ib_tmr VDD 0 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68
 xrefok_load ref_ok_n ref_ok VDD 0 sg13g2_inv_1
 
 * SUPPLY
-* Power-up to {vdd}, then steps between 1.32 and 1.14 V.
-vsupply supply 0 pwl(0 0 1u {vdd} 30u {vdd} 31u 1.32 50u 1.32 50.1u 1.14 70u 1.14 70.1u 1.32 90u 1.32
-+ 91u 1.14 110u 1.14 111u 1.32 130u 1.32 190u 1.14 200u 1.14 200.1u 1.32 200.6u 1.14 201.1u 1.32
-+ 201.6u 1.14 202.1u 1.32 202.6u 1.14 203.1u 1.23 230u 1.23)
+* Power-up to {vdd}, then steps between the range's ends.
+.param low = {0.95*vnom}
+.param middle = {(low + vtop)/2}
+vsupply supply 0 pwl(0 0 1u {vdd} 30u {vdd} 31u {vtop} 50u {vtop} 50.1u {low} 70u {low} 70.1u {vtop} 90u {vtop}
++ 91u {low} 110u {low} 111u {vtop} 130u {vtop} 190u {low} 200u {low} 200.1u {vtop} 200.6u {low} 201.1u {vtop}
++ 201.6u {low} 202.1u {vtop} 202.6u {low} 203.1u {middle} 230u {middle})
 rsupply supply VDD 10
 
 .control

@@ -2,9 +2,9 @@ gvw_rst power-up ramp with inputs at their zero-bias defaults
 
 
 * SUPPLY RAMP
-* The ramp tops out at 1.32 V at every corner, then settles to the corner's
+* The ramp tops out at {vtop} at every corner, then settles to the corner's
 * supply.
-vsupply VDD 0 pwl(0 0 50u 1.32 52u 1.32 55u {vdd} 60u {vdd})
+vsupply VDD 0 pwl(0 0 50u {vtop} 52u {vtop} 55u {vdd} 60u {vdd})
 
 * BIAS MIRROR
 bref ib_ref 0 i = 24n * (temper < 0 ? 1/1.45 : (temper > 50 ? 1.3 : 1))

@@ -1,4 +1,4 @@
-galvoltwatch headroom of the reference and the comparator, 1.2 V down to {vdd}
+galvoltwatch headroom of the reference and the comparator, nominal supply down to {vdd}
 * The reference and the comparator are wired as at the top level, with the
 * comparator's positive input driven from VREF through a small offset source.
 
@@ -16,12 +16,12 @@ rtap tap_src tap 10k
 xload cmp_load cmp_ok vdd 0 sg13g2_inv_1
 
 * SUPPLY
-* The supply comes down from 1.2 V to {vdd} in a transient, because the
+* The supply comes down from {vnom} to {vdd} in a transient, because the
 * reference has a second, latched operating point at low supply (VG near VSS,
 * VREF near VDD) that a fresh operating point at {vdd} can land in. The input
 * ramps at 0.2 mV/us, so a comparator delay near 0.5 us moves each trip by
 * about 0.1 mV, alike at both supplies.
-vsupply supply 0 pwl(0 0 1u 1.2 72u 1.2 82u {vdd})
+vsupply supply 0 pwl(0 0 1u {vnom} 72u {vnom} 82u {vdd})
 rsupply supply vdd 10
 
 .control

@@ -1,15 +1,21 @@
-galvoltwatch power-up ramp, 0 to 1.32 V in 50 us
-* The supply rises at that slope (26.4 mV/us) to the corner's supply {vdd} and
-* stays there: at the fast corner this is the 0 to 1.32 V ramp itself.
+galvoltwatch power-up ramp, 0 to the top of the supply range in 50 us
+* The supply rises at that slope ({vtop} in 50 us) to the corner's supply {vdd}
+* and stays there: at the fast corner this is the ramp to {vtop} itself.
 .include spice/galvoltwatch.spice
 .include benches/dut.spice
 
 * SUPPLY
-vsupply supply 0 pwl(0 0 {50u*vdd/1.32} {vdd})
+vsupply supply 0 pwl(0 0 {50u*vdd/vtop} {vdd})
 rsupply supply vdd 10
+
+.csparam released = {0.9*vdd}
 
 .control
 save v(vdd) v(rst_n) v(xdut.cmp_ok) v(xdut.ref_ok)
+
+* The run stops once RST_N is near VDD after the release, since nothing later
+* is read.
+stop when v(rst_n) > $&released
 tran 20n 80u
 
 * WINDOW

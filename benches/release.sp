@@ -3,9 +3,9 @@ galvoltwatch release delay after a rising crossing
 .include benches/dut.spice
 
 * SUPPLY
-* Held in reset at 0.95 V, then in 25 us (10 mV/us at the typical corner) up
+* Held in reset at {vfloor}, then in 25 us (10 mV/us at the typical corner) up
 * through the rising threshold to the corner's supply.
-vsupply supply 0 pwl(0 0 5u 0.95 25u 0.95 50u {vdd} 110u {vdd})
+vsupply supply 0 pwl(0 0 5u {vfloor} 25u {vfloor} 50u {vdd} 110u {vdd})
 rsupply supply vdd 10
 
 .control

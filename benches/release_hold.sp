@@ -3,11 +3,13 @@ galvoltwatch release delay with the supply just above the rising threshold
 .include benches/dut.spice
 
 * SUPPLY
-* Settled at 1.03 V, under every rising threshold, then up at 1 mV/us, so that
+* Settled at 1.03 V (vfloor + 0.32 of the span to {vnom}), under the rising
+* trips the threshold bench finds, then up at 1 mV/us, so that
 * the supply is within about 40 mV of the rising threshold for the whole delay.
 * A timer whose trip followed VDD would be shortest here. The rise ends at the
 * corner's supply.
-vsupply supply 0 pwl(0 0 5u 1.03 30u 1.03 {30u + (vdd - 1.03)*1m} {vdd})
+.param start = {vfloor + 0.32*(vnom - vfloor)}
+vsupply supply 0 pwl(0 0 5u {start} 30u {start} {30u + (vdd - start)*1m} {vdd})
 rsupply supply vdd 10
 
 .control

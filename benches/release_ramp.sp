@@ -3,11 +3,11 @@ galvoltwatch release delay on a 3 ms power-up ramp
 .include benches/dut.spice
 
 * SUPPLY
-* 0 to 1.32 V in 3 ms, 0.44 mV/us, to the corner's supply. The comparator's
+* 0 to {vtop} in 3 ms (0.44 mV/us at 1.32 V), to the corner's supply. The comparator's
 * last rising edge before release marks the crossing of the rising threshold.
 * The time step is held to 200 ns: with 1 us steps the crossing stopped on a
 * too-small step in a VBIC unit of the core at the typical and slow corners.
-vsupply supply 0 pwl(0 0 {3m*vdd/1.32} {vdd} 3.06m {vdd})
+vsupply supply 0 pwl(0 0 {3m*vdd/vtop} {vdd} 3.06m {vdd})
 rsupply supply vdd 10
 
 .control

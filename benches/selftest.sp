@@ -15,11 +15,14 @@ cpass pass 0 10f
 cfail fail 0 10f
 
 * SUPPLY
-* Up at 10 us and released by 45 us. The second test meets a fall to 0.95 V
+* Up at 10 us and released by 45 us. The second test meets a fall to {vfloor}
 * in 1 us at 208 us that lasts past its end, so the reset after it must come
 * from the brown-out and not from TEST_HOLD.
-vsupply supply 0 pwl(0 0 10u {vdd} 208u {vdd} 209u 0.95 249u 0.95 250u {vdd})
+vsupply supply 0 pwl(0 0 10u {vdd} 208u {vdd} 209u {vfloor} 249u {vfloor} 250u {vdd})
 rsupply supply vdd 10
+* The return is counted from the middle of the allowed rising thresholds (1.075 V).
+.csparam return_level = {vfloor + 0.5*(vnom - vfloor)}
+.csparam held_level = {0.1*vfloor}
 
 * CLOCK AND REQUESTS
 * Test 1 from 60 us with ST held 100 us, so that 2 pF on ATB can settle; test 2
@@ -35,7 +38,7 @@ sstuck vdd xdut.cmp_ok stuck 0 stuck_switch
 .control
 save v(vdd) v(rst_n) v(st) v(pass) v(fail) v(atb) v(xdut.vref) v(xdut.cmp_ok) v(xdut.ref_ok)
 + v(xdut.test_en) v(xdut.test_sel) v(xdut.test_hold) v(xdut.atb_en)
-tran 20n 325u
+tran 100n 325u
 
 let half = 0.5*v(vdd)
 let low = 0.1*v(vdd)
@@ -71,11 +74,11 @@ meas tran t_hold_on2 when v(xdut.test_hold)=half rise=1 from=$&t_st2
 meas tran t_hold_off2 when v(xdut.test_hold)=half fall=1 from=$&t_hold_on2
 let t_held2 = t_hold_on2 + 0.5u
 meas tran rstn_test2 max v(rst_n) from=$&t_held2 to=250u
-meas tran t_back when v(vdd)=1.075 rise=1 from=249u
+meas tran t_back when v(vdd)=$&return_level rise=1 from=249u
 meas tran t_release2 when v(rst_n)=half rise=1 from=240u
 meas tran pass2 max v(pass) from=230u to=240u
 let release2 = (t_release2 - t_back)*1e6
-let held2 = (rstn_test2 lt 0.1*0.95) and (t_hold_off2 lt 249u)
+let held2 = (rstn_test2 lt held_level) and (t_hold_off2 lt 249u)
 let brownout_reset = held2 and (release2 ge 10) and (release2 le 40)
 
 * TEST 3, A COMPARATOR THAT CANNOT TRIP

@@ -4,7 +4,10 @@ galvoltwatch hysteresis at a trim code
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4)}
-.param fall = {1.045 + 0.014*(code - 4)}
+* The code's nominal falling threshold, 1.045 V and 14 mV a code at the span
+* of 0.25 V from {vfloor} to {vnom}.
+.param span = {vnom - vfloor}
+.param fall = {vfloor + (0.38 + 0.056*(code - 4))*span}
 
 * DEVICE UNDER TEST
 xdut vdd 0 rst_n trim0 trim1 trim2 0 0 pass fail atb galvoltwatch
@@ -16,9 +19,10 @@ cwire rst_n 0 20f
 
 * SUPPLY
 * Settled at the corner's supply, then 2 mV/us from 30 mV above the code's
-* nominal falling threshold to 30 mV below it, and back up to 70 mV above it.
-vsupply supply 0 pwl(0 0 5u {vdd} 27u {vdd} 30u {fall + 0.03} 60u {fall - 0.03} 63u {fall - 0.02}
-+ 108u {fall + 0.07} 110u {vdd})
+* nominal falling threshold to 30 mV below it, and back up to 70 mV above it
+* (0.12 and 0.28 of the span).
+vsupply supply 0 pwl(0 0 5u {vdd} 27u {vdd} 30u {fall + 0.12*span} 60u {fall - 0.12*span} 63u {fall - 0.08*span}
++ 108u {fall + 0.28*span} 110u {vdd})
 rsupply supply vdd 10
 
 .control
