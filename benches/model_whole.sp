@@ -11,9 +11,10 @@ rtrim2 trim2 vdd 10k
 cwire rst_n 0 20f
 
 * SUPPLY
-* Up to the corner's supply and settled as in the threshold bench, then down
-* at 2 mV/us from 30 mV above the model's threshold to 30 mV below it.
-vsupply supply 0 pwl(0 0 5u <<vdd>> 27u <<vdd>> 30u <<vstart>> <<tend>> <<vstop>>)
+* Up to the top of the supply range and settled, then down at 2 mV/us from
+* 30 mV above the model's threshold to 30 mV below it. Starting at the top, a
+* part whose threshold lies above the corner's own supply still trips.
+vsupply supply 0 pwl(0 0 5u <<vtop>> 27u <<vtop>> 30u <<vstart>> <<tend>> <<vstop>>)
 rsupply supply vdd 10
 
 .control

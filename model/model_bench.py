@@ -17,7 +17,6 @@ import threshold_model as model  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches"
 
-VTRIP = 1.045              # supply of the block decks, the design's falling threshold
 RAMP_SPAN = 0.030          # whole-circuit ramp, each side of the model's threshold
 RAMP_RATE = 2000.0         # V/s, as in the threshold bench
 NOISE_GRID = {"points": 20, "fstart": 1, "fstop": "1g"}
@@ -25,6 +24,11 @@ DRAWS = 100000
 SEED = 20240611
 RHIGH_RATIO = (0.9, 1.1)   # rhigh noise against 4kTR before .noise is trusted
 REGULATION_MV = 2.0        # largest VA - VB of a regulated reference
+THRESHOLD_STEP = 1e-3      # V of delvto in each sensitivity run
+AREA_STEP = 0.02           # relative emitter area step of one npn13G2 unit
+MOS_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+LOOP_CELLS = ("gvw_ref_core", "gvw_ota", "gvw_startup")
+SUPPLIES = {"vdd", "vss"}
 
 
 class BenchError(Exception):
@@ -71,9 +75,139 @@ def gm_over_id(name, instance, found, model_name):
     return "\n".join(lines)
 
 
+# MISMATCH SENSITIVITIES
+def kit_avt(path):
+    """The kit's threshold mismatch coefficients, mV um, for sg13_lv NMOS and PMOS."""
+    text = Path(path).read_text()
+    found = {}
+    for kind in ("nmos", "pmos"):
+        match = re.search(rf"^\.param\s+sg13g2_lv_{kind}_delvto_mm\s*=\s*(\S+)", text, re.M)
+        if not match:
+            raise BenchError(f"{path}: no delvto mismatch parameter for {kind}")
+        found[kind] = 1000 * float(match[1])
+        if not 0 < found[kind] < 100:
+            raise BenchError(f"{path}: {kind} delvto mismatch of {found[kind]} mV um")
+    return found
+
+
+def cell_lines(netlist, cell):
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not body:
+        raise BenchError(f"no cell {cell} in the netlist")
+    return [line.split() for line in body[0].splitlines()[1:]]
+
+
+def channel_group(devices, start):
+    """Devices joined to a net through channels, stopping at the supplies."""
+    reached, nets, grown = set(), {start.lower()}, True
+    while grown:
+        grown = False
+        for name, drain, source in devices:
+            if name not in reached and (drain in nets or source in nets):
+                reached.add(name)
+                nets |= {drain, source} - SUPPLIES
+                grown = True
+    return reached
+
+
+def loop_devices(netlist, avt):
+    """(cell, instance, scale, group) of every device whose mismatch moves VREF.
+
+    scale is the device's sigma over its step. MOS: the kit's delvto sigma for
+    its W L against a gate step of THRESHOLD_STEP. Devices with drain and source
+    on one net are dummies and are left out, and of the start-up block only the
+    devices in a channel path from VG, whose leakage the OTA supplies. npn13G2:
+    one Q1 and one Q8 unit, each standing for its bank of independent units."""
+    found = []
+    for cell in LOOP_CELLS:
+        mos = [words for words in cell_lines(netlist, cell) if len(words) > 5 and words[0][0] in "xX" and
+               words[5].lower() in ("sg13_lv_nmos", "sg13_lv_pmos") and words[1].lower() != words[3].lower()]
+        sizes = {}
+        for words in mos:
+            size = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            sizes[words[0].lower()] = (model.si_micro(size["w"]), model.si_micro(size["l"]))
+        on_vg = channel_group([(w[0].lower(), w[1].lower(), w[3].lower()) for w in mos], "VG")
+        for words in mos:
+            name, gate, kind = words[0].lower(), words[2].lower(), words[5].lower()[8:]
+            if cell == "gvw_startup" and name not in on_vg:
+                continue
+            width, length = sizes[name]
+            peers = [sizes[w[0].lower()][0] for w in mos if w[2].lower() == gate and w[5].lower()[8:] == kind]
+            sigma_mv = avt[kind] / math.sqrt(width * length)
+            found.append((cell, name, sigma_mv / (1000 * THRESHOLD_STEP), device_group(cell, kind, gate, width, peers)))
+    banks = {}
+    for words in cell_lines(netlist, "gvw_ref_core"):
+        if len(words) > 5 and words[0][0] in "xX" and words[5].lower() == "npn13g2" and words[1].lower() != "vss":
+            banks.setdefault(words[1].lower(), []).append(words[0].lower())
+    if "va" not in banks or len(banks) != 2:
+        raise BenchError(f"the reference core's npn13G2 units are on {sorted(banks)}, not VA and one other net")
+    for _, names in sorted(banks.items()):
+        scale = budget.HBT_AREA_SIGMA / AREA_STEP * math.sqrt(len(names))
+        found.append(("gvw_ref_core", names[0], scale, "npn13G2 units"))
+    return found
+
+
+def device_group(cell, kind, gate, width, peers):
+    """The contributor a device belongs to, named as in the offset budget."""
+    widest = math.isclose(width, max(peers))
+    if cell == "gvw_ota":
+        if kind == "nmos" and gate in ("inp", "inn"):
+            return "OTA pair" if widest else "OTA sense and tail"
+        return "OTA load" if gate == "lgate" else "OTA sense and tail"
+    if cell == "gvw_ref_core":
+        return "M1 to M3" if kind == "pmos" and gate == "vg" and widest else "bias copies"
+    return "start-up"
+
+
+def stepped_netlist(netlist, devices):
+    """The netlist with a step source on each device, live at sweep point k of gvw_step.
+
+    A MOS gets a source of THRESHOLD_STEP in series with its gate, the same as a
+    change of its threshold. An npn13G2 unit gets a current of AREA_STEP times
+    its own emitter current beside it, the same as a change of its area at one
+    VBE."""
+    index = {(cell, name): k + 1 for k, (cell, name, _, _) in enumerate(devices)}
+    lines, cell, stepped = [], None, 0
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1]
+        k = index.get((cell, words[0].lower())) if words else None
+        if k is None:
+            lines.append(line)
+            continue
+        stepped += 1
+        live = f"(abs(v(gvw_step)-{k}) < 0.5)"
+        if words[5].lower() == "npn13g2":
+            collector, emitter = words[1], words[3]
+            words[3] = f"gvw_step_{k}"
+            lines += [" ".join(words), f"vgvw_step_{k} gvw_step_{k} {emitter} 0",
+                      f"bgvw_step_{k} {collector} {emitter} i = {AREA_STEP:g}*{live}*i(vgvw_step_{k})"]
+        else:
+            gate = words[2]
+            words[2] = f"gvw_step_{k}"
+            lines += [" ".join(words), f"bgvw_step_{k} gvw_step_{k} {gate} v = {THRESHOLD_STEP:g}*{live}"]
+    if stepped != len(devices):
+        raise BenchError(f"{len(devices) - stepped} stepped devices not found in the netlist")
+    return "\n".join(lines) + "\n"
+
+
+def threshold_sigmas(sweep, devices, k4):
+    """Threshold sigma in mV of each group, root sum of squares over its devices.
+
+    sweep holds VREF at the nominal point and then with each device stepped."""
+    if len(sweep) != len(devices) + 1:
+        raise ValueError(f"{len(sweep)} sweep points for {len(devices)} devices")
+    squares = {}
+    for moved, (_, _, scale, group) in zip(sweep[1:], devices):
+        sigma_mv = 1000 * abs(moved - sweep[0]) * scale / k4
+        squares[group] = squares.get(group, 0.0) + sigma_mv ** 2
+    return {group: math.sqrt(value) for group, value in squares.items()}
+
+
 # CORNER
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VTOP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {', '.join(missing)}")
@@ -90,6 +224,11 @@ def window(limits):
     raise BenchError(f"{limits} has no vth_fall row")
 
 
+def trip_supply(low, high):
+    """Supply of the block decks: the middle of the falling threshold's window."""
+    return round((low + high) / 2, 4)
+
+
 def top_level(source, folder):
     """The top level with $ROOT written out, and the kit's standard cells if it uses any."""
     text = Path(source).read_text().replace("$ROOT", str(ROOT))
@@ -102,8 +241,9 @@ def top_level(source, folder):
 
 
 # BLOCKS
-def blocks(env, folder, netlist):
+def blocks(env, folder, netlist, vtrip):
     common = {"header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"], "dir": folder, **NOISE_GRID}
+    loop = render("model_loop.sp", vtrip=vtrip)
     ota_pair = model.devices(netlist, "gvw_ota", "sg13_lv_nmos", "INP", widest=True)
     ota_load = model.devices(netlist, "gvw_ota", "sg13_lv_pmos", "lgate")
     mirror = model.devices(netlist, "gvw_ref_core", "sg13_lv_pmos", "VG", widest=True)
@@ -111,8 +251,13 @@ def blocks(env, folder, netlist):
                               gm_over_id("gmid_ota_load", "xota", ota_load, "sg13_lv_pmos"),
                               gm_over_id("gmid_mirror", "xcore", mirror, "sg13_lv_pmos")])
 
+    devices = loop_devices(netlist, kit_avt(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), MOS_MISMATCH)))
+    stepped = folder / "stepped.spice"
+    stepped.write_text(stepped_netlist(netlist, devices))
     decks = {
-        "reference": (render("model_reference.sp", vtrip=VTRIP, gm_over_id=reference_gm, **common), True),
+        "mismatch": (render("model_mismatch.sp", header=env["SIGNOFF_HEADER"], netlist=stepped, loop=loop,
+                            points=len(devices), dir=folder), False),
+        "reference": (render("model_reference.sp", loop=loop, gm_over_id=reference_gm, **common), True),
         "resistors": (render("model_resistors.sp", **common), False),
         "rhigh": (render("model_rhigh.sp", temp=env["SIGNOFF_TEMP"], **common), True),
     }
@@ -136,13 +281,14 @@ def blocks(env, folder, netlist):
     cmp_load = model.devices(netlist, "gvw_cmp", "sg13_lv_pmos", "mirror", widest=True)
     path_gm = "\n".join([gm_over_id("gmid_cmp_pair", "xcmp", cmp_pair, "sg13_lv_nmos"),
                          gm_over_id("gmid_cmp_load", "xcmp", cmp_load, "sg13_lv_pmos")])
-    log = simulate(folder, "path", render("model_path.sp", vtrip=VTRIP, vref=f"{figures['vref_v']:.9g}",
+    log = simulate(folder, "path", render("model_path.sp", vtrip=vtrip, vref=f"{figures['vref_v']:.9g}",
                                           ibias=f"{abs(figures['ib_cmp_a']):.6g}", gm_over_id=path_gm, **common), True)
     for name in ["vtrip_path", "k4", "tap_v", "stage1_v", "stage1_alone_v", "gmid_cmp_pair", "gmid_cmp_load"]:
         figures[name] = model.figure(log, name)
     figures["cmp_pair_um2"] = sum(width * length for _, width, length in cmp_pair)
     figures["cmp_load_um2"] = sum(width * length for _, width, length in cmp_load) / 2
-    return figures
+    _, sweep = model.read_table(folder / "mismatch_sweep.txt")
+    return figures, threshold_sigmas(sweep, devices, figures["k4"])
 
 
 def corner_of(figures, temp_c):
@@ -152,14 +298,13 @@ def corner_of(figures, temp_c):
         cmp_offset=figures["tap_v"] - figures["vref_v"], k4=figures["k4"], temp_c=temp_c)
 
 
-def pelgrom_sigma(corner, figures):
-    """The offset budget's Pelgrom total, with this corner's operating point."""
-    design = budget.Design(
+def corner_design(corner, figures):
+    """The offset budget's design with this corner's operating point."""
+    return budget.Design(
         vref=corner.vref, vbe1=corner.vbe1, dvbe_mv=1000 * corner.dvbe, gain_g=corner.gain_g, k4=corner.k4,
         ota_load_gm_ratio=figures["gmid_ota_load"] / figures["gmid_ota_pair"], mirror_gm_id=figures["gmid_mirror"],
         cmp_load_gm_ratio=figures["gmid_cmp_load"] / figures["gmid_cmp_pair"],
         thermal_voltage_mv=model.thermal_voltage_mv(corner.temp_c))
-    return budget.total(budget.contributions(design))
 
 
 def noise(folder, corner):
@@ -183,15 +328,16 @@ def noise(folder, corner):
 
 # WHOLE CIRCUIT
 def whole(env, folder, top, vth_model):
-    vdd = float(env["SIGNOFF_VDD"])
-    start = min(vth_model + RAMP_SPAN, vdd)
+    """The whole circuit's falling trip, from the top of the supply range down through the model's threshold."""
+    vtop = float(env["SIGNOFF_VTOP"])
+    start = min(vth_model + RAMP_SPAN, vtop)
     stop = vth_model - RAMP_SPAN
     end = 30e-6 + (start - stop) / RAMP_RATE
     text = render("model_whole.sp", header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], top=top,
-                  vdd=f"{vdd:g}", vstart=f"{start:.5f}", vstop=f"{stop:.5f}", tend=f"{end * 1e6:.3f}u")
+                  vtop=f"{vtop:g}", vstart=f"{start:.5f}", vstop=f"{stop:.5f}", tend=f"{end * 1e6:.3f}u")
     log = simulate(folder, "whole", text)
     trip = model.figure(log, "whole_vth_fall_v")
-    if model.figure(log, "hys_at_trip_v") > 0.1 * vdd:
+    if model.figure(log, "hys_at_trip_v") > 0.1 * vtop:
         raise BenchError("HYS was high at the whole circuit's falling trip")
     return trip
 
@@ -204,12 +350,13 @@ def run(args):
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     top = top_level(args.top, folder)
 
-    figures = blocks(env, folder, netlist)
+    figures, simulated = blocks(env, folder, netlist, trip_supply(low, high))
     corner = corner_of(figures, temp_c)
+    design = corner_design(corner, figures)
     gains = corner.gains()
     cmp_sigma = model.comparator_sigma_mv(figures["cmp_pair_um2"], figures["cmp_load_um2"],
                                           figures["gmid_cmp_load"] / figures["gmid_cmp_pair"])
-    rows = model.contributions(corner, cmp_sigma)
+    rows = model.contributions(corner, simulated, cmp_sigma, design)
     sigma_mv = model.total(rows)
     draws = model.monte_carlo(corner, rows, DRAWS, SEED)
     reference, path, comparator, band = noise(folder, corner)
@@ -221,7 +368,7 @@ def run(args):
         "whole_vth_fall_v": trip,
         "error_mv": model.error_mv(vth, trip),
         "sigma_mv": sigma_mv,
-        "sigma_pelgrom_mv": pelgrom_sigma(corner, figures),
+        "sigma_pelgrom_mv": budget.total(budget.contributions(design)),
         "yield_pct": model.yield_pct(draws, low, high),
         "yield_normal_pct": model.normal_yield_pct(vth, sigma_mv / 1000, low, high),
         "mc_mean_v": float(draws.mean()),

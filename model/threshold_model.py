@@ -12,24 +12,6 @@ import offset_budget as budget
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# SPLIT OF THE REFERENCE'S SPREAD
-# Threshold sigma in mV of each device group at the typical corner, drawn sizes,
-# 200 samples a group (Offset budget of the falling threshold, Split by
-# simulation). Each is carried to another corner by the ratio of its gain there
-# to its gain at the typical corner, the bipolar units also by the thermal voltage.
-SPLIT_TT_MV = {
-    "npn13G2 units": (4.98, "hbt"),
-    "OTA pair": (5.53, "ota"),
-    "OTA load": (3.63, "ota"),
-    "OTA sense and tail": (0.19, "ota"),
-    "M1 to M3": (3.48, "vref"),
-    "bias copies": (0.04, "vref"),
-    "core rhigh": (2.38, "vref"),
-    "start-up": (0.04, "vref"),
-}
-SPLIT_TEMP_C = 27.0
-
-
 # READING NGSPICE
 FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error|^\s*ERROR|failed!|"
                     r"interrupted due to error|Unable to open|no such vector|^Too (few|many) parameters", re.M)
@@ -176,12 +158,6 @@ class Corner:
                 "divider": (1 - self.k4) * self.vth_fall}
 
 
-def budget_gains():
-    """The same gains at the offset budget's typical design, where the split was made."""
-    design = budget.Design()
-    return {"ota": design.gain_ota, "hbt": design.gain_dvbe, "vref": design.threshold}
-
-
 # SPREAD
 def comparator_sigma_mv(pair_area_um2, load_area_um2, load_gm_ratio):
     """Input-referred sigma of the comparator: pair, and load times its gm over the pair's."""
@@ -197,21 +173,21 @@ def divider_sigma(design):
     return math.hypot(top, bottom)
 
 
-def contributions(corner, cmp_sigma_mv, design=None):
+def contributions(corner, simulated, cmp_sigma_mv, design):
     """(name, source, threshold sigma in mV, kind) of every contributor at the corner.
 
-    kind tells where the draw lands in the Monte Carlo: 'vref' (relative),
-    'cmp' (volts at the comparator) or 'divider' (relative to k4)."""
-    design = design or budget.Design()
-    gains, typical = corner.gains(), budget_gains()
-    temperature = thermal_voltage_mv(corner.temp_c) / thermal_voltage_mv(SPLIT_TEMP_C)
-    rows = []
-    for name, (sigma_tt, path) in SPLIT_TT_MV.items():
-        scale = gains[path] / typical[path] * (temperature if path == "hbt" else 1.0)
-        rows.append((name, "split, typical corner", sigma_tt * scale, "vref"))
+    simulated holds the threshold sigma of each device group of the reference,
+    from the sensitivity runs at this corner. kind tells where the draw lands in
+    the Monte Carlo: 'vref' (relative), 'cmp' (volts at the comparator) or
+    'divider' (relative to k4)."""
+    if not simulated:
+        raise ValueError("no simulated contributors")
+    rows = [(name, "sensitivity at the corner, kit mismatch", sigma, "vref") for name, sigma in simulated.items()]
+    core_rhigh = dict((name, sigma) for name, _, sigma in budget.contributions(design))["R1, R2A, R2B, R3"]
+    rows.append(("core rhigh", "Pelgrom, rhigh, at the corner's operating point", core_rhigh, "vref"))
     rows.append(("comparator pair and load", "Pelgrom, gm ratio from the operating point",
-                 cmp_sigma_mv * gains["cmp"], "cmp"))
-    rows.append(("divider ratio", "Pelgrom, rhigh", 1000 * divider_sigma(design) * gains["divider"], "divider"))
+                 cmp_sigma_mv * corner.gains()["cmp"], "cmp"))
+    rows.append(("divider ratio", "Pelgrom, rhigh", 1000 * divider_sigma(design) * corner.gains()["divider"], "divider"))
     return rows
 
 

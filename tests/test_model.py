@@ -20,15 +20,6 @@ def corner(**changes):
     return model.Corner(**values)
 
 
-def typical():
-    """A corner at the offset budget's own design, where the split was made."""
-    design = budget.Design()
-    r3_r2 = design.vref / design.vbg
-    return model.Corner(vbe1=design.vbe1, dvbe=design.dvbe_mv / 1000, ota_offset=0.0, r1=1e5,
-                        r2=design.gain_g * 1e5, r3=r3_r2 * design.gain_g * 1e5, vref_sim=design.vref,
-                        cmp_offset=0.0, k4=design.k4, temp_c=27.0)
-
-
 # EQUATIONS
 def test_bandgap_known_answer():
     assert model.vbg(0.5, 0.05, 9.0) == pytest.approx(0.95)
@@ -99,23 +90,27 @@ def test_thermal_voltage_known_answer():
 
 
 # SPREAD
-def test_split_figures_come_back_at_the_typical_design():
-    rows = {name: sigma for name, _, sigma, _ in model.contributions(typical(), 1.0)}
-    for name, (sigma, _) in model.SPLIT_TT_MV.items():
-        assert rows[name] == pytest.approx(sigma, rel=1e-9)
+def test_simulated_groups_pass_through_as_reference_terms():
+    simulated = {"OTA pair": 5.5, "npn13G2 units": 5.0}
+    rows = {name: (sigma, kind) for name, _, sigma, kind in model.contributions(corner(), simulated, 1.0, budget.Design())}
+    assert rows["OTA pair"] == (5.5, "vref")
+    assert rows["npn13G2 units"] == (5.0, "vref")
 
 
-def test_hbt_term_follows_the_thermal_voltage():
-    hot = typical()
-    hot.temp_c = 85.0
-    rows = {name: sigma for name, _, sigma, _ in model.contributions(hot, 1.0)}
-    ratio = model.thermal_voltage_mv(85.0) / model.thermal_voltage_mv(27.0)
-    assert rows["npn13G2 units"] == pytest.approx(4.98 * ratio)
-    assert rows["OTA pair"] == pytest.approx(5.53)
+def test_core_rhigh_is_the_budget_row_at_the_corner_design():
+    design = budget.Design(thermal_voltage_mv=30.0)
+    expected = dict((n, s) for n, _, s in budget.contributions(design))["R1, R2A, R2B, R3"]
+    rows = {name: sigma for name, _, sigma, _ in model.contributions(corner(), {"OTA pair": 1.0}, 1.0, design)}
+    assert rows["core rhigh"] == pytest.approx(expected)
+
+
+def test_no_simulated_groups_fails():
+    with pytest.raises(ValueError):
+        model.contributions(corner(), {}, 1.0, budget.Design())
 
 
 def test_comparator_term_is_its_spread_times_one_over_k4():
-    rows = {name: sigma for name, _, sigma, _ in model.contributions(corner(), 3.0)}
+    rows = {name: sigma for name, _, sigma, _ in model.contributions(corner(), {"OTA pair": 1.0}, 3.0, budget.Design())}
     assert rows["comparator pair and load"] == pytest.approx(6.0)
 
 

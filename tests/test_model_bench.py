@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -117,3 +118,86 @@ def test_missing_environment_exits_non_zero(monkeypatch, capsys):
     assert bench.main([]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "SIGNOFF_HEADER" in captured.err
+
+
+# MISMATCH SENSITIVITIES
+AVT = {"nmos": 3.9, "pmos": 2.2}
+
+
+def loop_cells():
+    return (CASES / "model_loop_cells.spice").read_text()
+
+
+def test_kit_coefficients_are_read_in_mv_um(tmp_path):
+    lib = tmp_path / "mismatch.lib"
+    lib.write_text(".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n.param sg13g2_lv_pmos_delvto_mm  = 0.0022\n")
+    assert bench.kit_avt(lib) == pytest.approx({"nmos": 3.9, "pmos": 2.2})
+
+
+@pytest.mark.parametrize("text", ["", ".param sg13g2_lv_nmos_delvto_mm = 0.0039\n",
+                                  ".param sg13g2_lv_nmos_delvto_mm = 3.9\n.param sg13g2_lv_pmos_delvto_mm = 2.2\n",
+                                  ".param sg13g2_lv_nmos_delvto_mm = x\n.param sg13g2_lv_pmos_delvto_mm = 0.0022\n"])
+def test_missing_or_garbled_kit_coefficients_fail(tmp_path, text):
+    lib = tmp_path / "mismatch.lib"
+    lib.write_text(text)
+    with pytest.raises((bench.BenchError, ValueError)):
+        bench.kit_avt(lib)
+
+
+def test_loop_devices_leave_out_dummies_and_the_start_up_logic():
+    found = {(cell, name): (scale, group) for cell, name, scale, group in bench.loop_devices(loop_cells(), AVT)}
+    assert ("gvw_ota", "x1") not in found
+    assert ("gvw_startup", "xmi3n") not in found
+    assert found[("gvw_startup", "xmsub")][1] == "start-up"
+    assert found[("gvw_ota", "x15")] == (pytest.approx(3.9 / math.sqrt(35)), "OTA pair")
+    assert found[("gvw_ota", "x5")][1] == "OTA sense and tail"
+    assert found[("gvw_ota", "x2")] == (pytest.approx(2.2 / math.sqrt(40)), "OTA load")
+    assert found[("gvw_ref_core", "x3")][1] == "M1 to M3"
+    assert found[("gvw_ref_core", "x28")][1] == "bias copies"
+
+
+def test_each_bank_is_stepped_once_and_scaled_by_its_units():
+    banks = {name: scale for _, name, scale, group in bench.loop_devices(loop_cells(), AVT) if group == "npn13G2 units"}
+    step = bench.AREA_STEP
+    assert banks == {"x414": pytest.approx(0.1 / step * math.sqrt(2)), "x86": pytest.approx(0.1 / step * 2)}
+
+
+def test_array_without_a_va_bank_fails():
+    text = loop_cells().replace("X414 VA VA", "X414 vq1 vq1").replace("X415 VA VA", "X415 vq1 vq1")
+    with pytest.raises(bench.BenchError):
+        bench.loop_devices(text, AVT)
+
+
+def test_stepped_netlist_puts_a_live_source_on_each_device():
+    devices = [("gvw_ota", "x15", 1.0, "OTA pair"), ("gvw_ref_core", "x414", 1.0, "npn13G2 units")]
+    lines = bench.stepped_netlist(loop_cells(), devices).splitlines()
+    assert "X15 mn1_1 gvw_step_1 lgate VSS sg13_lv_nmos" in " ".join(lines)
+    assert "bgvw_step_1 gvw_step_1 INP v = 0.001*(abs(v(gvw_step)-1) < 0.5)" in lines
+    assert "X414 VA VA gvw_step_2 VSS npn13g2 nx=1" in lines
+    assert "vgvw_step_2 gvw_step_2 VSS 0" in lines
+    assert "bgvw_step_2 VA VSS i = 0.02*(abs(v(gvw_step)-2) < 0.5)*i(vgvw_step_2)" in lines
+
+
+def test_stepped_device_missing_from_the_netlist_fails():
+    with pytest.raises(bench.BenchError):
+        bench.stepped_netlist(loop_cells(), [("gvw_ota", "x99", 1.0, "OTA pair")])
+
+
+def test_threshold_sigmas_known_answer_in_both_orders():
+    devices = [("c", "a", 2.0, "OTA pair"), ("c", "b", 1.0, "OTA pair"), ("c", "d", 1.0, "M1 to M3")]
+    sigmas = bench.threshold_sigmas([0.5, 0.5015, 0.498, 0.5001], devices, 0.5)
+    assert sigmas["OTA pair"] == pytest.approx(math.hypot(6.0, 4.0))
+    assert sigmas["M1 to M3"] == pytest.approx(0.2)
+    swapped = bench.threshold_sigmas([0.5, 0.498, 0.5015, 0.5001], devices, 0.5)
+    assert swapped["OTA pair"] == pytest.approx(math.hypot(8.0, 3.0))
+
+
+def test_sweep_of_the_wrong_length_fails():
+    devices = [("c", "a", 1.0, "OTA pair"), ("c", "b", 1.0, "OTA pair")]
+    with pytest.raises(ValueError):
+        bench.threshold_sigmas([0.5, 0.501], devices, 0.5)
+
+
+def test_trip_supply_is_the_middle_of_the_window():
+    assert bench.trip_supply(1.00, 1.09) == pytest.approx(1.045)
+    assert bench.trip_supply(0.755, 0.825) == pytest.approx(0.79)

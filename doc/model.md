@@ -26,19 +26,22 @@ Each deck is written by the bench into the corner's run folder from a template i
 
 | Term | Deck | How |
 |---|---|---|
-| VBE1, dVBE, Vos, VREF | model_reference.sp | operating point of gvw_ref_core, gvw_ota and gvw_startup at 1.045 V with stand-in loads on the bias outputs, as in the refloop bench |
+| VBE1, dVBE, Vos, VREF | model_reference.sp | operating point of gvw_ref_core, gvw_ota and gvw_startup at the trip supply with stand-in loads on the bias outputs, as in the refloop bench (the blocks and hints are in model_loop.sp, which the mismatch deck shares) |
 | OTA gain, simulated | model_reference.sp | a second operating point with 1 mV in series with the OTA's positive input |
 | gm/Id of the OTA pair and load and of M1 to M3 | model_reference.sp | operating point, mean over the devices of each group |
+| Each device's share of the reference's spread | model_mismatch.sp | a DC sweep in which each point steps one device, described under Spread |
 | R1, R2A, R2B, R3 | model_resistors.sp | gvw_ref_core alone at 10 mV, mirror off, VQ8 held at 0 V through its hierarchical name |
 | k4, Vcmp, gm/Id of the comparator | model_path.sp | gvw_divider and gvw_cmp with VREF and the comparator's bias current from the reference deck as ideal sources, the divider's supply swept for the trip |
 | Comparator pair and load areas | netlist | W L summed over the devices on INP, and over the load devices on the mirror gate, halved for one side |
-| Whole-circuit trip | model_whole.sp | the top level at code 4, settled at the corner's supply as in the threshold bench, then 2 mV/us from 30 mV above the model's threshold to 30 mV below it |
+| Whole-circuit trip | model_whole.sp | the top level at code 4, powered up to the top of the supply range ({vtop}) and settled, then 2 mV/us from 30 mV above the model's threshold to 30 mV below it |
 
-The block decks run at 1.045 V, the design's threshold, because the threshold is by definition the supply at which the trip happens.
+The block decks run at the middle of the falling threshold's window in the locked limits (1.045 V), because the threshold is by definition the supply at which the trip happens. The whole-circuit deck starts from the top of the supply range so that a part whose threshold lies above the corner's own supply still trips.
 
 ## Spread
 
-The reference's groups take their spread from the split by simulation in the offset budget (typical corner, 200 samples a group, drawn sizes). Each group's figure is carried to the corner by the ratio of its gain there to its gain at the budget's typical design, and the bipolar units also by the thermal voltage. The comparator and the divider are not in the split, so they take Pelgrom's law with the kit's coefficients, the comparator's load weighted by its gm/Id over the pair's from the operating point. The bench also prints the offset budget's all-Pelgrom total with the corner's operating point (sigma_pelgrom_mv) for comparison.
+The reference's spread is simulated at the run's corner. The bench copies the corner's netlist and puts a step source on every device of gvw_ref_core, gvw_ota and gvw_startup whose mismatch can move VREF: a 1 mV source in series with each MOS gate, which is the same as a change of its threshold, and beside one Q1 and one Q8 npn13G2 unit a current of 2% of the unit's own emitter current, which is the same as a change of its area at one VBE. Each source is live at one point of a DC sweep of a global node (model_mismatch.sp), so every point starts from the one before, and VREF at point k less VREF at the first point is device k's own effect. Dummies (drain and source on one net) are left out, and of the start-up block only the devices in a channel path from VG, whose leakage the OTA must supply.
+
+Each MOS effect is scaled by the kit's delvto mismatch for that device's W L, read from the kit's mismatch library (3.9 mV um for NMOS, 2.2 mV um for PMOS), and each npn13G2 effect by the kit's 10% area sigma and the square root of its bank's unit count. Over k4 they become threshold sigmas, summed in power by group: the OTA pair, the OTA load, the OTA's sense branch and tail, M1 to M3, the core's bias copies, the start-up block and the npn13G2 units. The mobility (factuo) and geometry parts of the kit's MOS mismatch are not stepped. For the 10 um long devices of the loop each is a tenth or less of the threshold part by hand (0.035% of beta, 0.023 mV at the gate, against 0.23 mV for a 9/10 um PMOS of M1 at gm/Id 15), which adds under 1% to a sigma. The core's rhigh strings, the comparator and the divider take Pelgrom's law with the kit's coefficients and the corner's operating point: the strings with the offset budget's formula at the corner's VBE1, dVBE and G, the comparator's load weighted by its gm/Id over the pair's. The bench also prints the offset budget's all-Pelgrom total with the corner's operating point (sigma_pelgrom_mv) for comparison.
 
 The yield is a Monte Carlo of the equation above with 100,000 draws and a fixed seed: VREF, the comparator's offset and k4 are each drawn from the sum of their contributors, and the share inside the specification's 1.00 to 1.09 V window is printed. The normal-law yield for the same mean and sigma is printed beside it as a check.
 
