@@ -13,7 +13,7 @@ GDS := $(LAYOUTS:%=build/gds/%.gds)
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlist gds rules pictures crossings split test budget cycle blocks plots signoff lock clean
+.PHONY: all netlist gds rules pictures schematics compare crossings split test budget cycle blocks plots signoff lock clean
 
 all: netlist gds
 
@@ -43,17 +43,32 @@ build/seq/gvw_seq.so: rtl/gvw_seq.sv
 # the variable output.
 gds: $(GDS)
 
+# The kit's PCell library writes a helper module into Python's temporary
+# directory, imports it and removes it, so every KLayout run gets a directory of
+# its own; two runs that shared one raced and one stopped with FileNotFoundError.
 build/gds/%.gds: layout/%.py layout/common.py
 	@mkdir -p build/gds
 	@rm -f $@
-	klayout -zz -r layout/$*.py -rd output=$(CURDIR)/$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r layout/$*.py -rd output=$(CURDIR)/$@; \
+	  status=$$?; rm -rf "$$scratch"; exit $$status
 	@test -s $@ || { echo "klayout wrote no layout for $*"; exit 1; }
 
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
 
 pictures: $(GDS)
-	$(PYTHON) doc/plot_layout.py $(GDS)
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON) doc/plot_layout.py $(GDS); \
+	  status=$$?; rm -rf "$$scratch"; exit $$status
+
+# SCHEMATICS
+# PNG pictures of every leaf sheet in doc/schematics, and the netgen match of
+# the netlists against those of an earlier revision (REV).
+REV ?= e740cdc
+schematics:
+	bash doc/render_schematics.sh
+
+compare:
+	bash xschem/compare_netlists.sh $(REV)
 
 # CHECKS
 test:
@@ -63,12 +78,12 @@ test:
 budget:
 	$(PYTHON) model/offset_budget.py
 
-cycle: netlist
+cycle: netlist gds
 	signoff sim $(CONFIG) cycle --corner tt
 
 # Block benches at the three corners; no row reads them, so they gate nothing.
 BLOCK_BENCHES := cmp_trip cmp_delay divider_taps timer_delay rst_powerup atb_switch
-blocks: netlist
+blocks: netlist gds
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner tt,slow,fast --samples 0 --out build/blocks
 
 # Each block's shortest bench at the crossings of the specification's ranges,
@@ -83,20 +98,20 @@ crossings: netlist gds
 # The reference's threshold spread split by device group, 200 samples a group,
 # at the typical corner. At the slow corner some samples' operating points land
 # off regulation, so the split is not run there.
-split: netlist
+split: netlist gds
 	$(PYTHON) model/mismatch_split.py --corner tt --samples 200 --jobs 8 --out build/split
 
 # The datasheet's plots, from the run folders of a whole sign-off run (RUN, as
 # `make signoff` or CI leaves them) and a run of the dip bench at the typical corner.
 RUN ?= build/signoff/galvoltwatch
-plots: netlist
+plots: netlist gds
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	signoff sim $(CONFIG) dips --corner tt --at width=0.2u,2u,10u -j 3 --out build/plots
 	$(PYTHON) doc/plot_datasheet.py $(RUN)/spec --dips build/plots/spec \
 	  --flow $(RUN)/spec/flow/tt/reports/ihp-sg13g2/gvw_seq/base --out doc
 	$(PYTHON) doc/plot_cycle.py $(RUN)/spec/cycle/tt/cycle_waves.txt doc/cycle_tt.png
 
-signoff: netlist
+signoff: netlist gds
 	signoff run $(CONFIG)
 
 # Refreshes the locked limits from the shared folder beside the checkout.
