@@ -123,12 +123,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1700 180 0 1 {name=MPBS l=0.5u w=0.3u ng=1 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sg13g2_pr/cap_cmim.sym} 1280 500 0 0 {name=CNB model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 700 0 0 {name=MSUA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 700 0 0 {name=MSUA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=MSUB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=MSUB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {sg13g2_pr/rhigh.sym} 2620 900 0 0 {name=RSU hide_texts=true w=1e-6 l=162.25e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 700 0 0 {name=MI3P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -312,7 +312,7 @@ T {until the sense trips} 1900 460 0 0 0.2 0.2 {}
 T {MI1P, MI1N long channel, slow input} 1900 500 0 0 0.2 0.2 {}
 T {START-UP PULL-DOWN AND CLAMP} 2420 400 0 0 0.3 0.3 {}
 T {MI3P start-up drive} 2420 440 0 0 0.2 0.2 {}
-T {MSUA, MSUB stacked, low leakage when hot} 2420 460 0 0 0.2 0.2 {}
+T {MSUA, MSUB short channel, 0.7 nA off at fast, 85 C, where 1u ones leaked 3.5 nA from VG} 2420 460 0 0 0.2 0.2 {}
 T {RSU one unit, sink tracks the core} 2420 480 0 0 0.2 0.2 {}
 T {MDS clamp switch} 2420 500 0 0 0.2 0.2 {}
 T {MD 8 x M1, lands above the sense trip} 2420 520 0 0 0.2 0.2 {}

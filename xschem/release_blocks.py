@@ -359,7 +359,7 @@ class Sheet:
 # TIMER
 RAMP_SIDE = 25.4                 # um, 0.97 pF
 TRIP_PIECES = 24
-TRIP_PIECE_LENGTH = 150          # um, 0.5 um wide
+TRIP_PIECE_LENGTH = 300          # um, 0.5 um wide
 
 TIMER_PORTS = [("io", "VDD"), ("io", "VSS"), ("io", "IBIAS"), ("in", "RUN"),
                ("out", "DONE"), ("out", "EMPTY")]
@@ -371,7 +371,7 @@ TIMER = [
     pmos("M3", "pbias", "pbias", "VDD", 1, 10, "unit of every PMOS copy"),
     pmos("M4", "ramp_1", "pbias", "VDD", 1, 10, "two units in series, I0/2 charges C1"),
     pmos("M5", "ramp", "pbias", "ramp_1", 1, 10, "two units in series, I0/2 charges C1"),
-    pmos("M6", "trip", "pbias", "VDD", 4, 10, "4 I0 through the rppd string, 8 times the ramp", ng=4),
+    pmos("M6", "trip", "pbias", "VDD", 2, 10, "2 I0 through the rppd string, 4 times the ramp into twice its R", ng=2),
     # ramp and trip level
     cmim("C1", "ramp", "VSS", RAMP_SIDE, RAMP_SIDE, "delay 8 R C, I0 cancels"),
     nmos("M7", "ramp", "run_n", "VSS", 0.5, 0.13, "L 0.13 leaks least hot, empties in 15 ns"),

@@ -27,7 +27,7 @@ The code-4 tap is placed from the simulated VREF (the divider generator takes `-
 | M3 against M1 and M2 | drain voltages 0.67 V and 0.70 V at L = 10 um | well under 0.1 mV, not measured | none |
 | Divider, drawn against target ratio | 0.47844 against 0.47847 | -0.06 mV | divider generator's printout |
 
-The OTA's residual grows at the fast corner because its DC loop gain falls to 36 dB (47 dB slow, 42 dB typical). Multiplied by 10.51 it would be 6.5 mV. The threshold bench at the fast corner reads 1.0468 V at 27 C, against 1.0459 V at the typical corner, so the residual is mostly cancelled by other shifts of that corner. We have not split the fast corner's shift further.
+The OTA's residual at the fast corner was not its own. The start-up block's pull-down on VG, two 1/1 um NMOS gated off once the core runs, leaked 3.5 nA at the fast corner and 85 C, because a long channel has the lower threshold in this kit, and the OTA took an offset of about 0.38 mV per nA to supply it. With the pull-down at 2/0.13 um the leakage is 0.74 nA and the fast corner's threshold sits within 1 mV of the typical corner's at every temperature (gvw_startup failure note).
 
 Taken together, the deterministic spread of the falling threshold over the three corners and -40, 27 and 85 C is 1.0457 to 1.0570 V, 11.3 mV, against the 10 mV that the budget keeps for it (threshold bench, CI run of commit 28df1b1, extracted core). The mismatch samples' means move the same way (1.0471 V at tt, 1.0579 V at fast), and the window holds them with the spread below.
 
