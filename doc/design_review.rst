@@ -6,8 +6,9 @@ at the worst corner. Each fault below has its failing case, its severity, the fi
 that the design carries, the bench or run that covers it, and its status in this
 revision. R1 to R11 come from the first review of the plan and R12 to R16 from a
 second reading of it. R17 was found by a bench of the first cut, R18 to R24 by the
-review of the first cut, R25 by the project's own layout rule script, and R26 by
-the test-bus switch's own bench.
+review of the first cut, R25 by the project's own layout rule script, R26 by
+the test-bus switch's own bench, and R27 to R33 by the review of the landings up
+to commit e740cdc and by this revision's benches.
 
 Figures are from the CI run of commit 28df1b1 (``signoff run
 signoff/galvoltwatch.toml`` in ``.ci/run`` on a clean clone), with gvw_ref_core,
@@ -297,6 +298,79 @@ and its rule is kept in signoff/pending).
        0.3/0.13 um and the PMOS devices 0.3/2 um (gvw_atb, failure note).
      - atb_switch block bench at the three corners; self-test bench
      - met: 43 pA into VREF off and 48 pA on, at the fast corner
+
+   * - R27
+     - The planted R1 fault was not caught. At the slow corner its threshold lies
+       above the corner's 1.14 V, so the model bench's whole-circuit deck, which
+       powered up to the corner's supply, found no falling trip and stopped. In
+       one CI run the fault's own build stopped as well, because two KLayout runs
+       shared the temporary directory in which the kit's PCell library writes a
+       module of its own.
+     - a planted fault not caught
+     - The model's whole-circuit deck and the threshold bench power up to the top
+       of the supply range ({vtop}) before they sweep down, and every KLayout run
+       of the Makefile has a temporary directory of its own (failure note).
+     - fault check of gvw_ref_core_r1_short, row model_threshold, every corner
+     - @@R27@@
+   * - R28
+     - The threshold model carried a split of the reference's spread, made once at
+       the typical corner, to the other corners by ratios of gains.
+     - the model's spread did not come from its corner
+     - The model bench steps each device of the reference loop in a DC sweep at
+       the corner's operating point and scales each effect by the kit's mismatch
+       for its size (Threshold model, Spread).
+     - model bench, every corner, against the 30 samples of vth_fall_mc
+     - @@R28@@
+   * - R29
+     - At the fast corner the OTA sat at -0.64 mV against -0.09 mV at tt, which
+       moved the threshold 10 mV above tt's at 85 C and made its sigma 10.35 mV.
+       The cause was the start-up block's pull-down on VG: two 1/1 um NMOS, off,
+       leaked 3.5 nA at ff and 85 C, since a long channel has the lower threshold
+       in this kit, and the OTA took an offset to supply it.
+     - degrades margin; vth_fall_sigma missed at fast
+     - MSUA and MSUB are 2/0.13 um, 0.74 nA off at the same corner (gvw_startup
+       failure note). Settling at slow takes 19.1 us against 18.2 us before.
+     - threshold bench at -40, 27 and 85 C, vth_fall_mc and vth_fall_sigma at
+       every corner, model yield
+     - @@R29@@
+   * - R30
+     - The supply current at the fast corner's own 1.32 V and 85 C is over 4 uA,
+       while the locked row holds it only at 1.2 V and 27 C.
+     - a user budgets the worst case
+     - A row of our own at each corner's own supply and temperature (idd_corner).
+       The timer's trip string takes half the current through twice the
+       resistance. A 9 MOhm divider met the current but made the assert time
+       miss, and a timer at half its currents made the release at slow too late
+       (supply current failure note).
+     - supply bench, row idd_corner
+     - @@R30@@
+   * - R31
+     - On a fresh clone the README's first command, ``make cycle``, stopped for
+       want of the layouts that the configuration simulates.
+     - the first command a new user runs fails
+     - Every target depends on what it reads, and .ci/run runs the README's two
+       commands on its clean checkout before the sign-off.
+     - .ci/run
+     - @@R31@@
+   * - R32
+     - The leaf schematics were grids of devices joined by net labels alone, so
+       their topology could not be read at a review.
+     - the first view at a review is unreadable
+     - Every leaf is redrawn with wires, and netgen matched each new netlist with
+       the old one before any circuit changed (Leaf schematics).
+     - xschem/compare_netlists.sh against commit e740cdc
+     - met: all eight blocks match uniquely
+   * - R33
+     - The drawn core's 288 npn13G2 units come out of the extraction without
+       selft=0, so they simulate with the kit's default self-heating, while the
+       schematic turns it off.
+     - none measured: the threshold moves 10 uV
+     - None needed. One threshold run at tt with selft=0 added to the extracted
+       lines gave the same trips within 10 uV and the same run time (86 s).
+     - one threshold run on a copy of its run folder, outside signoff, tt, 27 C
+     - open: the simulated netlist is the one signoff extracts. A netlist of our
+       own with the parameter added (signoff's extracted key) was not made, since
+       the run showed no effect
 
 R17's state does not release RST_N, and it ends below every falling threshold
 that the specification allows, so it costs nothing at the corners. With mismatch

@@ -121,7 +121,7 @@ The plot shows the cycle bench at the typical corner (doc/plot_cycle.py, run by 
 Two commands do all the set-up and run on a fresh machine with the tools below:
 
 ```
-make cycle    # netlists the schematics and runs the whole-cycle bench at the typical corner, printing its five events
+make cycle    # netlists the schematics, draws the three layouts and runs the whole-cycle bench at the typical corner, printing its five events
 make test     # installs the Python packages and runs the tests of the Python code
 ```
 
@@ -139,6 +139,8 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make split` | the reference's threshold spread split by device group, at the typical corner |
 | `make budget` | the Pelgrom offset budget |
 | `make plots` | the datasheet's plots, from the run folders of `make signoff` and a run of the dip bench |
+| `make schematics` | the PNG pictures of every leaf schematic in doc/schematics (needs rsvg-convert, from Debian's librsvg2-bin) |
+| `make compare REV=...` | netgen's match of every leaf's netlist against the same schematics at an earlier revision |
 
 CI (`.ci/run`) installs what it uses, netlists and draws everything from source, runs `make test`, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 2906 s (CI run of commit a839e50), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took 2853 s of it (2705 s for its rows, with 352 core-minutes in its benches, and 148 s for its four planted faults), and the three drawn blocks' configurations (DRC, LVS, extraction, their rows and the comparator's planted fault) about 40 s together, by the times their items print. That run printed the same figures as the run of commit 28df1b1 that the results above come from.
 
@@ -180,6 +182,7 @@ These were tried against the CI time, each on its own bench and corner before a 
 - doc/design_review.rst keeps the review cases, their fixes, the runs that cover them and their status.
 - doc/model.md describes the threshold model and its bench.
 - doc/datasheet.md is the datasheet.
+- doc/schematics.md shows every leaf schematic and records the netgen match of the redrawn sheets against the label-only ones.
 - doc/failures/ has a short note on each design failure met so far, with its cause and fix.
 
 The design departs from the architecture where a bench showed the plan wrong:
@@ -190,7 +193,9 @@ The design departs from the architecture where a bench showed the plan wrong:
 - The bipolar array is 32 and 256 units in a 16 x 18 grid, not 16 and 128, which cuts its share of the threshold's spread from 7.8 to 5.0 mV. The units then run at 3.5 nA, so G = R2/R1 is 9.33 and the VA capacitor is 1.0 pF (R18).
 - R_HYS is 58 kOhm, which gives about 30 mV of hysteresis with the comparator's and VREF's own parts (R21).
 - The release timer compares its MIM ramp with the voltage on an rppd string fed from a copy of the same current, so the count is 8 R C and follows neither rhigh nor VDD. A Schmitt trigger squares the comparator's output into DONE. In the first cut the ramp ran straight into a Schmitt trigger, whose trip followed VDD, and the count moved by a factor of 3.2 between the fast and slow corners (R20).
-- Self-heating is off in every npn13G2 (about 22 uK at 3.5 nA), because its thermal nodes stopped cold runs.
+- Self-heating is off in every npn13G2 of the schematics (about 22 uK at 3.5 nA), because its thermal nodes stopped cold runs. The extracted core's units carry no selft, so they simulate with the kit's default self-heating. One threshold run with selft=0 added to them gave the same trips within 10 uV (review case R33).
+- The start-up block's pull-down on VG is two 2/0.13 um NMOS. The first cut's 1/1 um pair, off, leaked 3.5 nA at the fast corner and 85 C, because a long channel has the lower threshold in this kit, and the OTA offset needed to supply it lifted the fast corner's threshold 10 mV above the typical corner's (R29).
+- The timer's trip string takes 2 I0 through 24 rppd pieces of 300 um, which gives the same trip level as 4 I0 through pieces of 150 um on half the current (R30).
 - gvw_atb holds the middle node of its T-switch at VDD while off, not at VSS. Grounded, the VREF-side NMOS leaked 3.2 nA out of VREF at the fast corner, 85 C, which is 10 mV at the threshold (R26).
 - In ngspice the sequencer's outputs leave d_cosim through bridges at 1.2 V and pass an sg13g2_buf_1 each on VDD, standing for its output cells, so the levels at the switches and the reset latch follow the supply.
 
@@ -214,7 +219,7 @@ Each drawn block is a KLayout script under layout/ that places the kit's PCells 
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf blocks; gvw_hbt_array, gvw_divider, gvw_timer, gvw_rst and gvw_atb are typed out by the scripts beside them |
+| xschem/ | leaf blocks, drawn with wires; gvw_hbt_array, gvw_divider, gvw_timer, gvw_rst and gvw_atb are typed out by the scripts beside them, and compare_netlists.sh matches the netlists against an earlier revision |
 | layout/ | the three drawn blocks' KLayout scripts and the rule script |
 | spice/galvoltwatch.spice | hand-written top level, with the sequencer in d_cosim |
 | rtl/ | gvw_seq, the self-test sequencer |
@@ -225,4 +230,4 @@ Each drawn block is a KLayout script under layout/ that places the kit's PCells 
 | crossings/ | the configuration of `make crossings`, outside CI |
 | model/ | the threshold model and its bench, the Pelgrom offset budget and the simulated split of the spread |
 | tests/ | pytest tests of the Python code and their inputs; tests/faults/ holds the planted faults |
-| doc/ | the datasheet, engineering notes and the plot scripts |
+| doc/ | the datasheet, engineering notes, the plot scripts and the schematic pictures (doc/schematics.md) |
