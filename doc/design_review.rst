@@ -10,7 +10,7 @@ review of the first cut, R25 by the project's own layout rule script, R26 by
 the test-bus switch's own bench, and R27 to R33 by the review of the landings up
 to commit e740cdc and by this revision's benches.
 
-Figures are from the CI run of commit 28df1b1 (``signoff run
+Figures are from the CI run of commit 4662946 (``signoff run
 signoff/galvoltwatch.toml`` in ``.ci/run`` on a clean clone), with gvw_ref_core,
 gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks
 from their schematics, at the corners named. Status is one of: met (the covering run passes), open (listed
@@ -34,8 +34,8 @@ and its rule is kept in signoff/pending).
      - Resistors made self-consistent (VREF 0.50 V) and the code-4 tap placed from
        the simulated VREF (k4 = 0.47844).
      - threshold bench, rows vth_fall and vth_fall_mc
-     - met: 1.0457 to 1.0570 V over three corners and -40, 27, 85 C; 1.0222 to
-       1.0782 V in 90 samples at the three corners
+     - met: 1.0456 to 1.0505 V over three corners and -40, 27, 85 C; 1.0202 to
+       1.0697 V in 90 samples at the three corners
    * - R2
      - At slow, -40 C and 0.95 V the OTA pair and M1 to M3 run out of headroom and
        VREF collapses.
@@ -44,16 +44,16 @@ and its rule is kept in signoff/pending).
        540 um2 a device.
      - headroom bench (row headroom_ref); VDDmin sweep of the core (row vddmin),
        slow corner
-     - met: VREF moves 0.60 mV from 1.2 to 0.95 V; VDDmin 0.894 V
+     - met: VREF moves 0.59 mV from 1.2 to 0.95 V; VDDmin 0.894 V
    * - R3
      - The settled core current is 0.68 of typical at slow, -40 C, so a fixed
        REF_OK trip may never fire, or the start-up leg fights the OTA.
      - blocks release_delay, function_all
      - REF_OK needs both a core copy above a VBE/R current of the same rhigh and a
-       balanced OTA sense pair. It rises at 92 to 122% of the settled current.
+       balanced OTA sense pair. It rises at 97 to 127% of the settled current.
      - startup and cycle benches at every corner; supply dwells at 0.60 to 0.95 V
        (row dwell_reset) at every corner
-     - met: REF_OK at 7.4 to 12.8 us after a 1 us step; RST_N at most 0.016% of
+     - met: REF_OK at 7.4 to 14.0 us after a 1 us step; RST_N at most 0.133% of
        VDD in every dwell
    * - R4
      - At these current densities zero TC needs G = 9.0, and the plan's 10.3 moves
@@ -63,17 +63,17 @@ and its rule is kept in signoff/pending).
        array doubled and its units run at half the current (R18).
      - threshold bench at -40, 27 and 85 C; model bench, which fits G from the
        core's resistors at each corner
-     - met: 4.7 mV over temperature at the typical corner; the model's G is 9.33
-       at tt
+     - met: 0.7 mV over temperature at the typical corner, 0.4 mV at fast (4.7 and
+       10.9 mV before the start-up fix of R29); the model's G is 9.33 at tt
    * - R5
      - Release delay at slow, -40 C reaches 39 to 40 us against 40 us.
      - blocks release_delay
-     - A count of 8 R C from a 0.97 pF MIM ramp and a 1.87 MOhm rppd string,
-       both fed from copies of the core's timer current, so that neither rhigh,
-       the core current nor VDD sets it (R20).
+     - A count of 8 R C from a 0.97 pF MIM ramp and an rppd string (3.7 MOhm at
+       2 I0 since R30), both fed from copies of the core's timer current, so that
+       neither rhigh, the core current nor VDD sets it (R20).
      - release bench at every corner
-     - met on the release bench: 13.34 (fast), 16.43 (tt), 20.34 us (slow);
-       the cycle bench at slow releases 20.1 us after the rising trip
+     - met on the release bench: 13.29 (fast), 16.37 (tt), 20.30 us (slow);
+       the cycle bench at slow releases 20.2 us after the rising trip
    * - R6
      - The plan's mismatch budget left out the OTA load and the route of M1 and M2
        errors into Q1.
@@ -81,8 +81,8 @@ and its rule is kept in signoff/pending).
      - Budget redone by contributor and sized by Pelgrom's law (Offset budget of
        the falling threshold).
      - vth_fall_mc, 30 samples, against the budget's sigma
-     - open under R18: budget 8.20 mV for the drawn sizes, samples 9.69 to
-       10.35 mV, the model 9.18 to 10.20 mV; every sample in the window
+     - open under R18: budget 8.20 mV for the drawn sizes, samples 9.68 to
+       10.60 mV, the model 9.27 to 10.16 mV; every sample in the window
    * - R7
      - CI time: power-up and threshold runs of 2 to 3 min each would use most of
        the CI budget.
@@ -97,7 +97,7 @@ and its rule is kept in signoff/pending).
        REF_OK, not RST_N.
      - self-test bench with a fall to 0.95 V during the test that lasts past its
        end, every corner (row selftest_brownout)
-     - met: RST_N under 3 mV throughout, and released 13.7 to 21.5 us after the
+     - met: RST_N under 3 mV throughout, and released 13.6 to 21.4 us after the
        supply's return
    * - R9
      - During the 1 us fall VG's coupling and M3's drain capacitance sag VREF, so
@@ -105,8 +105,8 @@ and its rule is kept in signoff/pending).
      - blocks assert_time at slow
      - 1 pF on VREF, VG decoupled to VDD, OTA tail at 1.25 I.
      - brownout bench at every corner, VREF's excursion printed
-     - open: assert time 1.14 to 1.20 us (met), but VREF moves 8.0 (slow) to
-       12.5 mV (fast) against the 5 mV of the brown-out budget (galvoltwatch budgets,
+     - open: assert time 1.18 to 1.20 us (met), but VREF moves 8.0 (slow) to
+       12.2 mV (fast) against the 5 mV of the brown-out budget (galvoltwatch budgets,
        Brown-out response)
    * - R10
      - Connecting the 2 pF test bus to VREF during a comparator step disturbs it,
@@ -136,7 +136,7 @@ and its rule is kept in signoff/pending).
        core cannot give (R3's fix).
      - dwell bench, 100 us at 0.60 to 0.95 V after power-up and after a fall
        from release, every corner
-     - met: RST_N at most 0.016% of VDD
+     - met: RST_N at most 0.133% of VDD
    * - R13
      - Until Q1 and Q8 conduct, the core is two resistors and the OTA sees only
        its offset, so with 1 mV of offset the core can rest at a low current with
@@ -163,7 +163,7 @@ and its rule is kept in signoff/pending).
      - ATB_EN and TEST_HOLD stay high until ST falls, and the bench checks that
        ATB settles to the undisturbed VREF.
      - self-test bench, ST held 80 us after ATB_EN rises (row selftest_bus)
-     - met: ATB within 0.002 to 0.117 mV of VREF before the test
+     - met: ATB within 0.002 to 0.118 mV of VREF before the test
    * - R16
      - If CLK comes from logic that RST_N resets, a self-test stops its own clock
        and holds the system in reset at a healthy supply.
@@ -202,8 +202,9 @@ and its rule is kept in signoff/pending).
        and was taken back.
      - vth_fall_mc and vth_fall_sigma at tt, slow and fast, 30 samples each,
        on the extracted core; the split at tt, 200 samples a group
-     - open: every one of the 90 samples in 1.0222 to 1.0782 V; sigma 9.98 (tt),
-       9.69 (slow) and 10.35 mV (fast) against 10 mV (signoff/pending)
+     - open: every one of the 90 samples in 1.0202 to 1.0697 V; sigma 9.99 (tt),
+       9.68 (slow) and 10.60 mV (fast) against 10 mV (signoff/pending), with the
+       fast corner now centred (R29)
    * - R19
      - Two of 30 power-up samples at the fast corner stopped with "timestep too
        small" in Q1's VBIC instance, at the moment CMP_OK rose slowly and the
@@ -231,9 +232,9 @@ and its rule is kept in signoff/pending).
        fast and slow corners (note on the release delay after a step).
      - release_step, release_ramp and release_hold at every corner; the
        timer's block bench and the step at slow in 30 samples
-     - met: 22.41 to 37.11 us after a step, 13.29 to 20.48 us on a 3 ms ramp
-       and just above the threshold; 35.98 to 37.82 us after a step at slow in
-       30 samples, and the timer alone 19.58 to 21.23 us at slow and 13.07 to
+     - met: 22.43 to 37.88 us after a step, 13.24 to 20.45 us on a 3 ms ramp
+       and just above the threshold; before the start-up fix of R29, 35.98 to
+       37.82 us after a step at slow in 30 samples, and the timer alone 19.58 to 21.23 us at slow and 13.07 to
        13.83 us at fast in 30 samples (``signoff sim`` runs, note on the
        release delay after a step)
    * - R21
@@ -248,16 +249,16 @@ and its rule is kept in signoff/pending).
      - threshold bench (row hysteresis, and the split printed as
        hyst_divider_mv, hyst_comparator_mv, hyst_vref_mv); trim_hyst at codes
        0, 4 and 7 (row trim_hysteresis)
-     - met: 26.7 to 30.4 mV at code 4 over the corners and temperatures, of
-       which the divider gives 16.7 to 21.9, the comparator 5.0 to 7.9 and
-       VREF's move 2.6 to 3.4 mV; 24.2 to 33.2 mV over codes 0, 4 and 7
+     - met: 26.5 to 30.4 mV at code 4 over the corners and temperatures, of
+       which the divider gives 16.5 to 21.9, the comparator 5.0 to 7.9 and
+       VREF's move 2.6 to 3.4 mV; 23.0 to 33.2 mV over codes 0, 4 and 7
    * - R22
      - The VDDmin sweep's operating point converged only through the transient
        fallback.
      - figure from an unsettled node
      - The bench powers up, settles at 1.32 V and ramps down at 2 mV/us.
      - vddmin bench (row vddmin), slow corner
-     - met: VDDmin 0.894 V, with VREF 0.60 mV from its value at 1.2 V at 0.95 V
+     - met: VDDmin 0.894 V, with VREF 0.59 mV from its value at 1.2 V at 0.95 V
    * - R23
      - The design review cited a brown-out budget from a document outside the
        project.
@@ -275,9 +276,9 @@ and its rule is kept in signoff/pending).
        and trtol 7 each stopped a run on a too-small step and were not kept (the
        README lists each attempt).
      - CI wall time and each bench's core-minutes in the README
-     - open: 2906 s (CI run of commit a839e50), with 352 core-minutes in the
-       circuit's configuration
-       (signoff/pending)
+     - open: 3109 s (CI run of commit 4662946), with 335 core-minutes in the
+       circuit's configuration, against 2906 s and 352 core-minutes in that of
+       commit a839e50 (signoff/pending, README)
    * - R25
      - The kit's LU.b check passes the 288-unit bipolar array, since it counts
        the npn13G2's own uncontacted P+ ring as a tie and passes any N+ area
@@ -311,7 +312,8 @@ and its rule is kept in signoff/pending).
        of the supply range ({vtop}) before they sweep down, and every KLayout run
        of the Makefile has a temporary directory of its own (failure note).
      - fault check of gvw_ref_core_r1_short, row model_threshold, every corner
-     - @@R27@@
+     - met: under the R1 fault the model reads 1.112 to 1.145 V at the three
+       corners and the fault check counts it caught
    * - R28
      - The threshold model carried a split of the reference's spread, made once at
        the typical corner, to the other corners by ratios of gains.
@@ -320,7 +322,8 @@ and its rule is kept in signoff/pending).
        the corner's operating point and scales each effect by the kit's mismatch
        for its size (Threshold model, Spread).
      - model bench, every corner, against the 30 samples of vth_fall_mc
-     - @@R28@@
+     - met: the model's sigma is 9.59 (tt), 9.27 (slow) and 10.16 mV (fast),
+       against 9.99, 9.68 and 10.60 mV for the 30 samples of vth_fall_mc
    * - R29
      - At the fast corner the OTA sat at -0.64 mV against -0.09 mV at tt, which
        moved the threshold 10 mV above tt's at 85 C and made its sigma 10.35 mV.
@@ -332,7 +335,10 @@ and its rule is kept in signoff/pending).
        failure note). Settling at slow takes 19.1 us against 18.2 us before.
      - threshold bench at -40, 27 and 85 C, vth_fall_mc and vth_fall_sigma at
        every corner, model yield
-     - @@R29@@
+     - met for the centring: the falling threshold at fast is 1.0457 to
+       1.0461 V over -40 to 85 C against 1.0456 to 1.0463 V at tt, the 30
+       samples' mean 1.0469 V against 1.0467 V, and the model's yield 99.999% at
+       every corner. Open for the spread: 10.60 mV at fast (signoff/pending, R18)
    * - R30
      - The supply current at the fast corner's own 1.32 V and 85 C is over 4 uA,
        while the locked row holds it only at 1.2 V and 27 C.
@@ -343,7 +349,8 @@ and its rule is kept in signoff/pending).
        miss, and a timer at half its currents made the release at slow too late
        (supply current failure note).
      - supply bench, row idd_corner
-     - @@R30@@
+     - open: 2.59 (tt), 1.76 (slow) and 4.21 uA (fast) at each corner's own
+       supply and temperature, from 4.31 uA at fast (signoff/pending)
    * - R31
      - On a fresh clone the README's first command, ``make cycle``, stopped for
        want of the layouts that the configuration simulates.
@@ -351,7 +358,7 @@ and its rule is kept in signoff/pending).
      - Every target depends on what it reads, and .ci/run runs the README's two
        commands on its clean checkout before the sign-off.
      - .ci/run
-     - @@R31@@
+     - met: ``make cycle`` and ``make test`` pass on the clean clone
    * - R32
      - The leaf schematics were grids of devices joined by net labels alone, so
        their topology could not be read at a review.
@@ -363,14 +370,21 @@ and its rule is kept in signoff/pending).
    * - R33
      - The drawn core's 288 npn13G2 units come out of the extraction without
        selft=0, so they simulate with the kit's default self-heating, while the
-       schematic turns it off.
-     - none measured: the threshold moves 10 uV
-     - None needed. One threshold run at tt with selft=0 added to the extracted
-       lines gave the same trips within 10 uV and the same run time (86 s).
-     - one threshold run on a copy of its run folder, outside signoff, tt, 27 C
-     - open: the simulated netlist is the one signoff extracts. A netlist of our
-       own with the parameter added (signoff's extracted key) was not made, since
-       the run showed no effect
+       schematic turns it off. Under the R3 fault the model bench's reference
+       deck at tt then stopped, its operating point ending in NaN in the units'
+       thermal nodes, so the fault was not counted as caught.
+     - a planted fault not caught; no figure of the clean circuit moves
+       measurably
+     - None kept. One threshold run at tt with selft=0 added to the extracted
+       lines gave the same trips within 10 uV and the same run time (86 s). With
+       selft=0 in the model bench's own copy of the netlist and its sensitivity
+       sweep on the sparse solver, the R3 fault was caught at every corner, but
+       under the R1 fault the sweep's operating point at tt failed instead.
+     - fault check of gvw_ref_core_r3_short (CI run of commit 4662946); model
+       bench runs on patched copies at the three corners; one threshold run on a
+       copy of its run folder, outside signoff, tt, 27 C
+     - open: the R3 fault is a listed miss (signoff/pending). A netlist of our
+       own with the parameter added (signoff's extracted key) is the next step
 
 R17's state does not release RST_N, and it ends below every falling threshold
 that the specification allows, so it costs nothing at the corners. With mismatch

@@ -2,7 +2,7 @@
 
 galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio on IHP SG13G2, designed at transistor level. It holds RST_N low while the supply it runs from is below a falling threshold of 1.045 V (trim code 4), and releases it about 16 us after the supply has risen above a rising threshold about 30 mV higher. A Banba reference on 32 and 256 npn13G2 units and its five-transistor error OTA make VREF = 0.50 V, an rhigh divider with eight trim taps feeds a two-stage comparator, and a reset latch with a starved MIM ramp, compared against an rppd trip level, sets the release delay. It draws 2.7 uA at 1.2 V and 27 C.
 
-In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit. The self-test is built: the sequencer gvw_seq in SystemVerilog runs in ngspice through d_cosim from its Verilator build, steps the comparator across two test taps with the system held in reset, and puts VREF on ATB through the T-switch gvw_atb. A Python model of the threshold (doc/model.md) takes its parameters from block simulations at each corner. The datasheet is doc/datasheet.md. The threshold holds the window in every mismatch sample at every corner, but its spread at the fast corner is just over the 10 mV that our own rows allow (signoff/pending).
+In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit, and every leaf schematic is drawn with wires (doc/schematics.md). The self-test is built: the sequencer gvw_seq in SystemVerilog runs in ngspice through d_cosim from its Verilator build, steps the comparator across two test taps with the system held in reset, and puts VREF on ATB through the T-switch gvw_atb. A Python model of the threshold (doc/model.md) takes its parameters and its spread from block simulations at each corner. The datasheet is doc/datasheet.md. The threshold holds the window in every mismatch sample at every corner, and the fast corner's threshold now sits within 0.3 mV of the typical corner's at every temperature. Its spread at the fast corner, 10.60 mV, is still over the 10 mV that our own rows allow, and the supply current at the fast corner's own 1.32 V and 85 C is 4.21 uA against 4 uA (signoff/pending).
 
 ## Block diagram
 
@@ -62,45 +62,46 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 
 | Figure | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Falling threshold, code 4 | 1.00 to 1.09 V | 1.0457 to 1.0504 V | 1.0471 to 1.0519 V | 1.0461 to 1.0570 V | extracted | threshold, -40/27/85 C |
-| Rising threshold, code 4 | at most 1.13 V | 1.0790 V | 1.0813 V | 1.0836 V | extracted | threshold, -40/27/85 C |
-| Hysteresis, code 4 | 20 to 40 mV | 28.6 to 28.9 mV | 29.3 to 30.4 mV | 26.7 to 28.1 mV | extracted | threshold, -40/27/85 C |
-| Hysteresis, codes 0, 4 and 7 (own row) | 20 to 40 mV | 24.9 to 31.6 mV | 26.5 to 33.2 mV | 24.2 to 30.6 mV | extracted | trim_hyst |
-| Assert time, 1.2 to 0.95 V in 1 us | at most 2 us | 1.18 us | 1.20 us | 1.14 us | extracted | brownout |
-| Release delay, 10 mV/us crossing | 10 to 40 us | 16.43 us | 20.34 us | 13.34 us | extracted | release |
-| Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 27.72 us | 37.11 us | 22.41 us | extracted | release_step |
-| Release delay, 3 ms ramp (own row) | 11 to 39 us | 16.51 us | 20.48 us | 13.29 us | extracted | release_ramp |
-| Release delay, supply just above the rising threshold (own row) | 11 to 39 us | 16.51 us | 20.48 us | 13.29 us | extracted | release_hold |
-| RST_N during the 0 to 1.32 V ramp | at most 10% of VDD | 0.194% | 0.163% | 0.217% | extracted | powerup |
-| Supply current, 1.2 V, 27 C | at most 4 uA | 2.65 uA | 2.10 uA | 3.58 uA | extracted | supply |
+| Falling threshold, code 4 | 1.00 to 1.09 V | 1.0456 to 1.0463 V | 1.0471 to 1.0505 V | 1.0457 to 1.0461 V | extracted | threshold, -40/27/85 C |
+| Rising threshold, code 4 | at most 1.13 V | 1.0748 V | 1.0799 V | 1.0742 V | extracted | threshold, -40/27/85 C |
+| Hysteresis, code 4 | 20 to 40 mV | 28.6 to 28.9 mV | 29.3 to 30.4 mV | 26.5 to 28.1 mV | extracted | threshold, -40/27/85 C |
+| Hysteresis, codes 0, 4 and 7 (own row) | 20 to 40 mV | 24.9 to 31.6 mV | 26.5 to 33.2 mV | 23.0 to 29.5 mV | extracted | trim_hyst |
+| Assert time, 1.2 to 0.95 V in 1 us | at most 2 us | 1.18 us | 1.20 us | 1.18 us | extracted | brownout |
+| Release delay, 10 mV/us crossing | 10 to 40 us | 16.37 us | 20.30 us | 13.29 us | extracted | release |
+| Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 27.76 us | 37.88 us | 22.43 us | extracted | release_step |
+| Release delay, 3 ms ramp (own row) | 11 to 39 us | 16.44 us | 20.45 us | 13.24 us | extracted | release_ramp |
+| Release delay, supply just above the rising threshold (own row) | 11 to 39 us | 16.45 us | 20.45 us | 13.24 us | extracted | release_hold |
+| RST_N during the 0 to 1.32 V ramp | at most 10% of VDD | 0.193% | 0.163% | 0.216% | extracted | powerup |
+| Supply current, 1.2 V, 27 C | at most 4 uA | 2.59 uA | 2.05 uA | 3.49 uA | extracted | supply |
+| Supply current at the corner's own supply and temperature (own row) | at most 4 uA | 2.59 uA | 1.76 uA | **4.21 uA** | extracted | supply |
 | Whole cycle, events right | 5 of 5 | 5 | 5 | 5 | extracted | cycle |
-| Reference loop phase margin | at least 45 deg | 61.7 deg | 50.9 deg | 69.2 deg | extracted | refloop |
-| Reference settling after a 1 us step | at most 20 us | 13.7 us | 18.2 us | 14.7 us | extracted | startup |
-| Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0222 to 1.0670 V | 1.0248 to 1.0650 V | 1.0309 to 1.0782 V | extracted | threshold |
-| Its sigma (own row) | at most 10 mV | 9.98 mV | 9.69 mV | **10.35 mV** | extracted | threshold |
-| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.200% | 0.169% | 0.224% | extracted | powerup |
-| Reference change, 1.2 to 0.95 V supply, -40 C | at most 3 mV | | 0.60 mV | | extracted | headroom |
+| Reference loop phase margin | at least 45 deg | 61.7 deg | 50.9 deg | 69.4 deg | extracted | refloop |
+| Reference settling after a 1 us step | at most 20 us | 13.9 us | 19.1 us | 14.9 us | extracted | startup |
+| Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0219 to 1.0667 V | 1.0248 to 1.0649 V | 1.0202 to 1.0697 V | extracted | threshold |
+| Its sigma (own row) | at most 10 mV | 9.99 mV | 9.68 mV | **10.60 mV** | extracted | threshold |
+| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.210% | 0.170% | 0.223% | extracted | powerup |
+| Reference change, 1.2 to 0.95 V supply, -40 C | at most 3 mV | | 0.59 mV | | extracted | headroom |
 | Comparator trip change, 1.2 to 0.95 V supply, -40 C | at most 2 mV | | 0.015 mV | | extracted | headroom |
 | Lowest supply with VREF within 3 mV (own row) | at most 0.92 V | | 0.894 V | | extracted | vddmin |
-| RST_N in 100 us dwells at 0.60 to 0.95 V (own row) | at most 10% of VDD | 0.013% | 0.011% | 0.016% | extracted | dwell |
+| RST_N in 100 us dwells at 0.60 to 0.95 V (own row) | at most 10% of VDD | 0.133% | 0.130% | 0.016% | extracted | dwell |
 | Reset latch, 5 ns comparator pulses (own row) | 4 of 4 | 4 | 4 | 4 | extracted | latch |
 | Top of the reference's low-supply state (own row) | at most 1.00 V | none | 0.904 V | none | extracted | lowlatch |
 | Time in that state, supply inside 1.14 to 1.32 V (own row) | 0 us | 0 | 0 | 0 | extracted | latch_paths |
 | Self-test, CLK cycles from ST to PASS | at most 64 | 26.5 | 26.5 | 26.5 | extracted, RTL | selftest |
-| ATB against VREF before the test, 2 pF on ATB (own row) | at most 1 mV | 0.002 mV | 0.117 mV | 0.007 mV | extracted | selftest |
+| ATB against VREF before the test, 2 pF on ATB (own row) | at most 1 mV | 0.002 mV | 0.118 mV | 0.007 mV | extracted | selftest |
 | RST_N during a passing self-test (own row) | at most 0.1 V | 0.1 mV | 0.1 mV | 0.3 mV | extracted | selftest |
-| Fall to 0.95 V during a self-test: held, then a full delay (own row) | 1 | 1 (17.2 us) | 1 (21.5 us) | 1 (13.7 us) | extracted | selftest |
+| Fall to 0.95 V during a self-test: held, then a full delay (own row) | 1 | 1 (17.1 us) | 1 (21.4 us) | 1 (13.6 us) | extracted | selftest |
 | FAIL with the comparator's output held high (own row) | 1 | 1 | 1 | 1 | extracted | selftest |
-| Model against the whole circuit | at most 10 mV | 3.35 mV | 3.38 mV | 3.02 mV | model | model |
-| Model's falling threshold (own row) | 1.00 to 1.09 V | 1.0492 V | 1.0505 V | 1.0599 V | model | model |
-| Threshold noise, an estimate from .noise (stretch) | at most 1 mV | 0.89 mV | 0.91 mV | 0.78 mV | model | model |
-| Model yield in the window (stretch) | at least 99.9% | 99.999% | 99.999% | **99.833%** | model | model |
+| Model against the whole circuit | at most 10 mV | 3.36 mV | 3.72 mV | 3.07 mV | model | model |
+| Model's falling threshold (own row) | 1.00 to 1.09 V | 1.0489 V | 1.0505 V | 1.0489 V | model | model |
+| Threshold noise, an estimate from .noise (stretch) | at most 1 mV | 0.89 mV | 0.91 mV | 0.76 mV | model | model |
+| Model yield in the window (stretch) | at least 99.9% | 99.999% | 99.999% | 99.999% | model | model |
 | Sequencer bench, failed checks | 0, of at least 20 | 0 of 4007 | | | RTL | logic |
 | Sequencer outputs unknown after reset | 0 | 0 | | | RTL | logic_reset |
 | Sequencer route violations, worst setup and hold slack, derate | 0, over 0 ns, 5% | 0, 798.96 ns, 0.127 ns, 5% | | | flow | flow |
 | LU.b and wide-metal spacing counts, three layouts (own rows) | 0 | 0 | | | layout | rules |
 
-Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 28df1b1 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst.
+Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 4662946 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst. Of the four planted faults, three are caught: R1 drawn short (model_threshold, 1.112 to 1.145 V at the three corners), the early ATB_EN (logic_bench) and the timer capacitor (release_delay). The R3 fault moves the model to 0.947 and 0.946 V at slow and fast, but at tt the model bench stops under it, on NaN in the extracted units' thermal nodes (signoff/pending, review case R33).
 
 Each drawn block also has a configuration of its own, which passes DRC (the kit's KLayout deck), LVS (Magic and netgen) and one row on the extracted block alone, in the same CI run:
 
@@ -142,28 +143,39 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make schematics` | the PNG pictures of every leaf schematic in doc/schematics (needs rsvg-convert, from Debian's librsvg2-bin) |
 | `make compare REV=...` | netgen's match of every leaf's netlist against the same schematics at an earlier revision |
 
-CI (`.ci/run`) installs what it uses, netlists and draws everything from source, runs `make test`, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 2906 s (CI run of commit a839e50), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took 2853 s of it (2705 s for its rows, with 352 core-minutes in its benches, and 148 s for its four planted faults), and the three drawn blocks' configurations (DRC, LVS, extraction, their rows and the comparator's planted fault) about 40 s together, by the times their items print. That run printed the same figures as the run of commit 28df1b1 that the results above come from.
+CI (`.ci/run`) installs what it uses, runs the two commands above on its clean checkout, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 3109 s (CI run of commit 4662946), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took 2808 s of it (2567 s for its rows, with 335 core-minutes in its benches, and 242 s for its four planted faults), the set-up with `make cycle` and `make test` about 260 s, and the three drawn blocks' configurations about 40 s together, by the times their items print.
 
 | Bench | Runs | Core-minutes | Wall minutes |
 |---|---|---|---|
-| threshold | 99 | 127.6 | 17.0 |
-| powerup | 93 | 93.7 | 12.1 |
-| dwell | 18 | 45.2 | 8.5 |
-| selftest | 3 | 18.5 | 6.8 |
-| trim_hyst | 9 | 11.7 | 2.4 |
-| graze | 6 | 11.1 | 2.6 |
-| cycle | 3 | 8.3 | 3.0 |
-| release_ramp | 3 | 7.2 | 2.7 |
-| supply, brownout, release, release_step, release_hold | 3 each | 16.7 | 1.1 to 1.6 each |
-| model | 3 | 3.3 | 0.9 to 1.4 each |
-| startup, latch_paths, lowlatch, headroom, startup_offset, latch, vddmin, refloop | 1 to 3 each | 7.4 | under 1 each |
+| threshold | 99 | 123.2 | 16.4 |
+| powerup | 93 | 95.8 | 12.3 |
+| selftest | 3 | 16.8 | 6.4 |
+| graze | 6 | 13.2 | 5.1 |
+| trim_hyst | 9 | 13.0 | 2.6 |
+| release_ramp | 3 | 11.1 | 4.0 |
+| cycle | 3 | 10.9 | 4.1 |
+| dwell | 3 | 10.3 | 3.9 |
+| supply | 6 | 9.6 | 1.6 a run on average |
+| release, brownout, release_step, release_hold, model | 3 each | 20.6 | 1.5 to 2.0 each |
+| startup, latch_paths, lowlatch, headroom, startup_offset, latch, vddmin, refloop | 1 to 3 each | 8.7 | under 1 each |
 | flow, logic, logic_reset, vbe_spread, rules | 1, 1, 1, 30 and 1 | 1.4 | 1.1 for the flow, 0.2 or less each for the rest |
 
-A bench's core-minutes are the sum of its runs' times from the deck's start to its log's end (for the project's own commands, from the command's start to its last file), and its wall minutes from its first start to its last end, all with 8 runs sharing the cores (run folders of the CI run). The 90 mismatch runs of the threshold and power-up benches take nearly two thirds of the total, and about half of each threshold run goes into the reference's start-up before the sweeps begin (48 s of a 91 s run at tt, timed by hand on one deck).
+A bench's core-minutes are the sum of its runs' times from the deck's start to its log's end (for the project's own commands, from the command's start to its last file), and its wall minutes from its first start to its last end, all with 8 runs sharing the cores (run folders of the CI run). The threshold and power-up benches, with their 180 mismatch runs, take about two thirds of the total.
 
-Against the CI run of commit 1436e0b (2400 s, 294 core-minutes), the selftest and model benches are new (22 core-minutes), and the threshold and power-up benches take 127.6 and 93.7 core-minutes against 111.0 and 81.0. The top level now carries the test-bus switch, the sequencer in d_cosim and its buffers: one threshold deck run side by side on both tops, four runs sharing the cores, took 97 s against 92 s. The same circuit took 2746 s and 334 core-minutes in the CI run of commit 28df1b1, with one planted fault fewer, and 3821 s and 458 core-minutes in that of commit 25758b2; we have not found what made the run of 25758b2 slower.
+The changes of this revision, each measured on its bench at one corner at a time against the deck before it, with three or four runs sharing the cores, and then in the CI run of commit 4662946 against that of commit a839e50 (352 core-minutes, 2906 s):
 
-These were tried against the CI time, each on its own bench and corner before a CI run:
+| Change | On its bench | In CI |
+|---|---|---|
+| threshold: power-up to {vtop} in 20 us, a 21 mV/us fall to 20 mV above the falling window, 2 mV/us through each window, a 200 ns step, and the run stopped at the rising trip | 50 to 96 s a run against 91 to 149 s, the same trips within 26 uV | 123.2 core-minutes against 127.6 |
+| powerup: the run stopped once RST_N is released | 55 to 64 s against 69 to 76 s, the same figures | 95.8 against 93.7 |
+| dwell: one staircase a corner through the six levels, 100 ns step | one run of 185 to 220 s against six of 170 s | 10.3 against 45.2 |
+| selftest: 100 ns step | 339 s against 464 s at tt, the same figures | 16.8 against 18.5 |
+| an operating point of the whole circuit at the start supply, in place of the threshold bench's start-up | never converged (nodesets on 26 to 4427 nodes, .ic, sparse solver, reltol 1e-4, .optran): not kept | |
+| selft=0 on the extracted core's units | the same run time and trips on one threshold deck: not kept | |
+
+With eight runs sharing the cores each run takes longer than it did with three or four, so the threshold and power-up benches, which hold the 180 mismatch runs, kept their cost. Most of a threshold run goes into a few events, the start-up (about 28 s at tt), the falling trip (15 s) and the rising trip (10 s), and the step size barely matters (100, 200 and 400 ns gave 95, 89 and 90 s on one deck). The circuit's configuration stays near 335 core-minutes, against the 120 that would let a second configuration fit in 30 minutes.
+
+Earlier attempts, each on its own bench and corner before a CI run:
 
 | Change | Result |
 |---|---|

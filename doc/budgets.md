@@ -42,7 +42,7 @@ The delay must lie in 10 to 40 us from the rising crossing on any supply path, a
 
 ## Supply current
 
-The specification allows 4 uA. rhigh moves by plus 25% and minus 25% at the resistor corners, and the core's current with it, so the fast corner draws about 30% more than the typical.
+The specification allows 4 uA at 1.2 V and 27 C, and a row of our own holds the same 4 uA at each corner's own supply and temperature, the worst case a user budgets. rhigh moves by plus 25% and minus 25% at the resistor corners, and the core's current with it, so the fast corner draws about 30% more than the typical at the same supply. At its own 1.32 V and 85 C the core's PTAT current and the strings' negative temperature coefficient add about 20% more (supply current failure note, with the split by block).
 
 | Consumer | Typical current |
 |---|---|

@@ -5,9 +5,9 @@ galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain
 ## Features
 
 - Falling threshold 1.045 V at trim code 4, trimmable in eight codes of about 14 mV.
-- About 30 mV of hysteresis, and a release delay of 13 to 21 us after the supply crosses the rising threshold (22 to 37 us after a 1 us step from 0 V, while the reference settles).
+- About 30 mV of hysteresis, and a release delay of 13 to 21 us after the supply crosses the rising threshold (22 to 38 us after a 1 us step from 0 V, while the reference settles).
 - RST_N held under 0.3% of VDD from VDD = 0.5 V on a 50 us ramp.
-- 2.7 uA at 1.2 V and 27 C, with no clock needed outside the self-test.
+- 2.6 uA at 1.2 V and 27 C, and at most 4.2 uA over the operating range, with no clock needed outside the self-test.
 - Self-test with PASS or FAIL 27 cycles after ST, and VREF on ATB for a tester.
 
 ## Block diagram
@@ -51,40 +51,41 @@ galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain
 
 ## Electrical characteristics
 
-Each figure is over the three corners of the specification: tt (typical models, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 1.32 V, 85 C, best-case ones), and over the conditions named. Min and max are the extremes over those corners, and typ is the tt figure. The source column says where a figure comes from: ext. for the whole circuit with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics; sch. for a block's schematic bench; model for the threshold model; flow for the OpenROAD flow; RTL for the logic benches. Every figure comes from the CI run of commit 28df1b1 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), except the test-bus switch's rows marked design run, which come from `signoff sim` of its block bench at the three corners on the switch as committed in d3b6c6b.
+Each figure is over the three corners of the specification: tt (typical models, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 1.32 V, 85 C, best-case ones), and over the conditions named. Min and max are the extremes over those corners, and typ is the tt figure. The source column says where a figure comes from: ext. for the whole circuit with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics; sch. for a block's schematic bench; model for the threshold model; flow for the OpenROAD flow; RTL for the logic benches. Every figure comes from the CI run of commit 4662946 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), except the test-bus switch's rows marked design run, which come from `signoff sim` of its block bench at the three corners on the switch as committed in d3b6c6b.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Falling threshold | code 4, -40, 27 and 85 C at each corner | 1.0457 | 1.0459 | 1.0570 | V | ext. | threshold |
-| Falling threshold, mismatch | code 4, 30 samples a corner | 1.0222 | | 1.0782 | V | ext. | threshold |
-| Falling threshold sigma | 30 samples a corner | 9.69 | 9.98 | 10.35 | mV | ext. | threshold |
-| Rising threshold | code 4, -40, 27 and 85 C | 1.0738 | 1.0745 | 1.0836 | V | ext. | threshold |
-| Hysteresis | code 4, -40, 27 and 85 C | 26.7 | 28.6 | 30.4 | mV | ext. | threshold |
-| Hysteresis | codes 0, 4 and 7 | 24.2 | | 33.2 | mV | ext. | trim_hyst |
-| Falling threshold, code 0 | | 0.9900 | 0.9900 | 0.9992 | V | ext. | trim_hyst |
-| Falling threshold, code 7 | | 1.0878 | 1.0878 | 1.0984 | V | ext. | trim_hyst |
-| Assert time | 1.2 to 0.95 V in 1 us, to RST_N at 10% of VDD | 1.14 | 1.18 | 1.20 | us | ext. | brownout |
-| VREF move during that fall | | 8.0 | 9.3 | 12.5 | mV | ext. | brownout |
-| Release delay | supply crossing the rising threshold at 10 mV/us | 13.34 | 16.43 | 20.34 | us | ext. | release |
-| Release delay | 1 us step from 0 V, from 1.075 V | 22.41 | 27.72 | 37.11 | us | ext. | release_step |
-| Release delay | 0 to 1.32 V in 3 ms | 13.29 | 16.51 | 20.48 | us | ext. | release_ramp |
-| Release delay | 1 mV/us, within 40 mV of the rising threshold | 13.29 | 16.51 | 20.48 | us | ext. | release_hold |
-| Release delay after a 0 to 1.32 V ramp in 50 us | 30 samples a corner | 12.89 | 16.32 | 21.30 | us | ext. | powerup |
+| Falling threshold | code 4, -40, 27 and 85 C at each corner | 1.0456 | 1.0456 | 1.0505 | V | ext. | threshold |
+| Falling threshold, mismatch | code 4, 30 samples a corner | 1.0202 | | 1.0697 | V | ext. | threshold |
+| Falling threshold sigma | 30 samples a corner | 9.68 | 9.99 | 10.60 | mV | ext. | threshold |
+| Rising threshold | code 4, -40, 27 and 85 C | 1.0723 | 1.0742 | 1.0799 | V | ext. | threshold |
+| Hysteresis | code 4, -40, 27 and 85 C | 26.5 | 28.6 | 30.4 | mV | ext. | threshold |
+| Hysteresis | codes 0, 4 and 7 | 23.0 | | 33.2 | mV | ext. | trim_hyst |
+| Falling threshold, code 0 | | 0.9897 | 0.9897 | 0.9912 | V | ext. | trim_hyst |
+| Falling threshold, code 7 | | 1.0874 | 1.0874 | 1.0892 | V | ext. | trim_hyst |
+| Assert time | 1.2 to 0.95 V in 1 us, to RST_N at 10% of VDD | 1.18 | 1.18 | 1.20 | us | ext. | brownout |
+| VREF move during that fall | | 8.0 | 9.3 | 12.2 | mV | ext. | brownout |
+| Release delay | supply crossing the rising threshold at 10 mV/us | 13.29 | 16.37 | 20.30 | us | ext. | release |
+| Release delay | 1 us step from 0 V, from 1.075 V | 22.43 | 27.76 | 37.88 | us | ext. | release_step |
+| Release delay | 0 to 1.32 V in 3 ms | 13.24 | 16.44 | 20.45 | us | ext. | release_ramp |
+| Release delay | 1 mV/us, within 40 mV of the rising threshold | 13.24 | 16.45 | 20.45 | us | ext. | release_hold |
+| Release delay after a 0 to 1.32 V ramp in 50 us | 30 samples a corner | 12.85 | 16.23 | 21.26 | us | ext. | powerup |
 | RST_N during power-up | 0 to 1.32 V in 50 us, from VDD = 0.5 V, 30 samples a corner | | 0.19 | 0.22 | % of VDD | ext. | powerup |
-| RST_N while VDD dwells 100 us at 0.60 to 0.95 V | | | 0.013 | 0.016 | % of VDD | ext. | dwell |
-| Supply current | after release, at the corner's supply and temperature | 2.10 | 2.65 | 3.58 | uA | ext. | supply |
-| VREF | settled | 0.5016 | 0.5016 | 0.5067 | V | ext. | startup |
-| Reference settling | within 1% after a 1 us step from 0 V | 13.7 | 13.7 | 18.2 | us | ext. | startup |
-| Reference loop phase margin | | 50.9 | 61.7 | 69.2 | deg | ext. | refloop |
-| VREF change, 1.2 to 0.95 V | slow corner, -40 C | | | 0.60 | mV | ext. | headroom |
+| RST_N while VDD dwells 100 us at 0.60 to 0.95 V | | | 0.133 | 0.133 | % of VDD | ext. | dwell |
+| Supply current | after release, 1.2 V and 27 C at each corner's process | 2.05 | 2.59 | 3.49 | uA | ext. | supply |
+| Supply current | after release, at each corner's own supply and temperature: 1.14 V and -40 C (slow), 1.2 V and 27 C (tt), 1.32 V and 85 C (fast) | 1.76 | 2.59 | 4.21 | uA | ext. | supply |
+| VREF | settled | 0.5012 | 0.5015 | 0.5024 | V | ext. | startup |
+| Reference settling | within 1% after a 1 us step from 0 V | 13.9 | 13.9 | 19.1 | us | ext. | startup |
+| Reference loop phase margin | | 50.9 | 61.7 | 69.4 | deg | ext. | refloop |
+| VREF change, 1.2 to 0.95 V | slow corner, -40 C | | | 0.59 | mV | ext. | headroom |
 | Lowest supply with VREF within 3 mV | slow corner, -40 C | | | 0.894 | V | ext. | vddmin |
-| Model threshold | code 4 | 1.0492 | 1.0492 | 1.0599 | V | model | model |
-| Model against the whole circuit | same corner | 3.02 | 3.35 | 3.38 | mV | model | model |
-| Threshold noise, an estimate from .noise | 1 Hz to the comparator's noise bandwidth | 0.78 | 0.89 | 0.91 | mV rms | model | model |
-| Model yield in 1.00 to 1.09 V | 100,000 draws a corner | 99.833 | 99.999 | 99.999 | % | model | model |
+| Model threshold | code 4 | 1.0489 | 1.0489 | 1.0505 | V | model | model |
+| Model against the whole circuit | same corner | 3.07 | 3.36 | 3.72 | mV | model | model |
+| Threshold noise, an estimate from .noise | 1 Hz to the comparator's noise bandwidth | 0.76 | 0.89 | 0.91 | mV rms | model | model |
+| Model yield in 1.00 to 1.09 V | 100,000 draws a corner | 99.999 | 99.999 | 99.999 | % | model | model |
 | Self-test, ST to PASS | 1 MHz CLK | | 26.5 | 26.5 | cycles | ext. and RTL | selftest |
-| ATB against VREF before the test | 2 pF on ATB, ST held 100 us | | 0.002 | 0.117 | mV | ext. | selftest |
-| Release after the self-test | from TEST_HOLD's fall | 13.34 | 16.55 | 20.51 | us | ext. | selftest |
+| ATB against VREF before the test | 2 pF on ATB, ST held 100 us | | 0.002 | 0.118 | mV | ext. | selftest |
+| Release after the self-test | from TEST_HOLD's fall | 13.29 | 16.48 | 20.47 | us | ext. | selftest |
 | Test-bus switch on-resistance | VREF at 0.5 V | 11.6 | 28.9 | 143.6 | kOhm | sch., design run | atb_switch |
 | Test-bus switch leakage into VREF | off, pad at either rail | | 0.41 | 43 | pA | sch., design run | atb_switch |
 | Test-bus switch leakage into VREF | on | | 0.46 | 48 | pA | sch., design run | atb_switch |
@@ -96,7 +97,7 @@ Each figure is over the three corners of the specification: tt (typical models, 
 
 ## Typical curves
 
-The plots are made by doc/plot_datasheet.py and doc/plot_cycle.py (`make plots`) from the run folders of the same CI run, and the dip plot from a run of the dips bench at the typical corner. Remade from the CI run of commit 28df1b1 and that dip run, every plot came out byte for byte as committed.
+The plots are made by doc/plot_datasheet.py and doc/plot_cycle.py (`make plots`) from the run folders of the same CI run, and the dip plot from a run of the dips bench at the typical corner. The committed plots were made from the CI run of commit 4662946 and a dip run on the same commit.
 
 ![Thresholds against temperature](threshold_temperature.png)
 
@@ -116,7 +117,7 @@ Release delay at each corner for the four supply paths: a 10 mV/us crossing, a 1
 
 ![Reset against dip depth and width](dips.png)
 
-Time with RST_N below half VDD after a dip from 1.2 V with 100 ns edges, against the dip's bottom, for three widths at the bottom (typical corner; `signoff sim signoff/galvoltwatch.toml dips --corner tt --at width=0.2u,2u,10u`, the dip run of `make plots`, on the circuit of commit 28df1b1).
+Time with RST_N below half VDD after a dip from 1.2 V with 100 ns edges, against the dip's bottom, for three widths at the bottom (typical corner; `signoff sim signoff/galvoltwatch.toml dips --corner tt --at width=0.2u,2u,10u`, the dip run of `make plots`, on the circuit of commit 4662946).
 
 ![Self-test](selftest_tt.png)
 
@@ -169,8 +170,9 @@ The sequencer's core is set by the platform's power grid, whose top-metal straps
 
 ## Known limits
 
-- The falling threshold's spread is 9.69 to 10.35 mV (sigma of 30 mismatch samples a corner), just over the 10 mV that our own budget allows at the fast corner, though every sample lies inside the 1.00 to 1.09 V window. The model's Monte Carlo yield at the fast corner, 99.833%, is below the 99.9% goal.
-- During a 1 us fall from 1.2 to 0.95 V VREF moves by 8 to 12 mV, against the 5 mV of our brown-out budget. The assert time is met.
+- The falling threshold's spread is 9.68 to 10.60 mV (sigma of 30 mismatch samples a corner), over the 10 mV that our own budget allows at the fast corner, though every sample lies inside the 1.00 to 1.09 V window and the fast corner's mean is within 0.2 mV of the typical corner's. The model's Monte Carlo yield is 99.999% at every corner.
+- The supply current after release reaches 4.21 uA at the fast corner's own 1.32 V and 85 C, over the 4 uA of the typical and locked figure at 1.2 V and 27 C. A supply budget must allow for it.
+- During a 1 us fall from 1.2 to 0.95 V VREF moves by 8.0 to 12.2 mV, against the 5 mV of our brown-out budget. The assert time is met.
 - A dip of 0.2 us at its bottom gave no reset at bottoms of 0.90 V and above and a full reset at 0.70 V (the bottoms between were not run; dip plot). The comparator's response time at these overdrives was not measured on its own. Dips of 2 and 10 us at bottoms of 1.03 V and below gave a full reset in that run.
 - The threshold noise is an estimate from .noise in the model, not a measurement of crossings.
 - At the slow corner, -40 C, the reference has a second stable state on a rising supply up to 0.904 V (lowlatch bench), in which VREF sits near VDD. It holds RST_N low, and no supply path inside 1.14 to 1.32 V enters it (latch_paths bench).

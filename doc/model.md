@@ -22,7 +22,7 @@ where e is what VREF holds beyond (R3/R2) VBG (the copy error of M3 and the volt
 
 ## Where each term comes from
 
-Each deck is written by the bench into the corner's run folder from a template in benches/model_*.sp and includes the corner's header and netlist.
+Each deck is written by the bench into the corner's run folder from a template in benches/model_*.sp and includes the corner's header and netlist (the sensitivity deck a copy of the netlist with its step sources).
 
 | Term | Deck | How |
 |---|---|---|
@@ -55,32 +55,41 @@ VREF's own noise dominates. Its pole (R3 of 2.1 MOhm with the 1 pF VREF capacito
 
 ## Figures
 
-From the model bench in the CI run of commit 28df1b1 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), on the extracted gvw_ref_core, gvw_ota and gvw_cmp and the schematics of the other cells.
+From the model bench in the CI run of commit 4662946 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), on the extracted gvw_ref_core, gvw_ota and gvw_cmp and the schematics of the other cells. The sigma of the 30 mismatch samples of vth_fall_mc stands beside the model's, from the same run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Model threshold (vth_fall_v) | 1.0492 V | 1.0505 V | 1.0599 V |
-| Whole circuit, same corner | 1.0459 V | 1.0471 V | 1.0569 V |
-| Difference (error_mv) | 3.35 mV | 3.38 mV | 3.02 mV |
-| Sigma, split and Pelgrom (sigma_mv) | 9.69 mV | 9.18 mV | 10.20 mV |
-| Sigma, all Pelgrom | 8.59 mV | 8.11 mV | 9.21 mV |
-| Monte Carlo yield (yield_pct) | 99.999% | 99.999% | 99.833% |
-| Threshold noise, estimate (noise_mv) | 0.89 mV | 0.91 mV | 0.78 mV |
-| of which VREF, divider, comparator | 0.86, 0.16, 0.19 mV | 0.89, 0.13, 0.14 mV | 0.76, 0.09, 0.12 mV |
-| Noise band | 420 kHz | 235 kHz | 182 kHz |
-| VREF | 0.5020 V | 0.5027 V | 0.5068 V |
+| Model threshold (vth_fall_v) | 1.0489 V | 1.0505 V | 1.0489 V |
+| Whole circuit, same corner | 1.0456 V | 1.0467 V | 1.0458 V |
+| Difference (error_mv) | 3.36 mV | 3.72 mV | 3.07 mV |
+| Sigma, simulated at the corner (sigma_mv) | 9.59 mV | 9.27 mV | 10.16 mV |
+| Sigma of the 30 samples of vth_fall_mc | 9.99 mV | 9.68 mV | 10.60 mV |
+| Sigma, all Pelgrom | 8.59 mV | 8.11 mV | 9.13 mV |
+| of which the npn13G2 units | 5.39 mV | 4.15 mV | 6.48 mV |
+| OTA pair, OTA load | 5.53, 3.35 mV | 5.49, 3.24 mV | 5.55, 3.50 mV |
+| M1 to M3 | 3.16 mV | 4.21 mV | 2.47 mV |
+| comparator, core rhigh, divider | 2.47, 1.88, 1.17 mV | 2.49, 1.66, 1.17 mV | 2.46, 2.08, 1.17 mV |
+| OTA sense and tail, start-up, bias copies | 0.25, 0.01, 0.05 mV | 0.25, 0.00, 0.04 mV | 0.27, 0.46, 0.06 mV |
+| Monte Carlo yield (yield_pct) | 99.999% | 99.999% | 99.999% |
+| Monte Carlo mean | 1.0488 V | 1.0504 V | 1.0488 V |
+| Threshold noise, estimate (noise_mv) | 0.89 mV | 0.91 mV | 0.76 mV |
+| of which VREF, divider, comparator | 0.86, 0.16, 0.18 mV | 0.89, 0.12, 0.13 mV | 0.75, 0.08, 0.11 mV |
+| Noise band | 405 kHz | 222 kHz | 144 kHz |
+| VREF | 0.5018 V | 0.5027 V | 0.5015 V |
 | G | 9.330 | 9.333 | 9.228 |
 | k4 | 0.47841 | 0.47840 | 0.47843 |
-| OTA offset Vos | -0.094 mV | -0.143 mV | -0.644 mV |
-| Comparator offset Vcmp | 0.001 mV | -0.167 mV | 0.327 mV |
-| OTA gain, equation and simulated | 10.50, 11.56 | 10.51, 11.57 | 10.46, 11.43 |
+| OTA offset Vos | -0.066 mV | -0.143 mV | +0.316 mV |
+| Comparator offset Vcmp | 0.001 mV | -0.167 mV | 0.321 mV |
+| OTA gain, equation and simulated | 10.50, 11.56 | 10.51, 11.57 | 10.46, 11.52 |
 
-The model sits 3.0 to 3.4 mV above the whole circuit at every corner. Two parts of that are known at the typical corner. The whole circuit's trip is taken on a 2 mV/us ramp, and the threshold bench allows about 0.5 us of comparator delay, which lowers a trip by about 1 mV. VREF also reads 0.5014 V in the whole circuit just before the trip (a run of the same circuit and supply ramp saved at 43 us, with the supply at 1.050 V) against 0.5020 V in the reference deck, which is 1.2 mV at the threshold. The rest is not split. The simulated OTA gain is 10% above the equation's because VBE1 also falls with the core's current when the offset moves the PTAT current. The fast corner's yield is under the 99.9% of its stretch row, because its mean is 10.7 mV above the typical corner's and its sigma is 10.2 mV, close to the 1.0579 V mean and 10.35 mV sigma of the whole circuit's mismatch samples there.
+The model sits 3.1 to 3.7 mV above the whole circuit at every corner. Two parts of that are known at the typical corner. The whole circuit's trip is taken on a 2 mV/us ramp, and the threshold bench allows about 0.5 us of comparator delay, which lowers a trip by about 1 mV. VREF also read 0.5014 V in the whole circuit just before the trip against 0.5020 V in the reference deck (a run of the first model's revision, commit 28df1b1), which is 1.2 mV at the threshold. The rest is not split. The simulated OTA gain is 10% above the equation's because VBE1 also falls with the core's current when the offset moves the PTAT current.
 
-The bench took 3.8 core-minutes over the three corners in that run (3.3 in the CI run of commit a839e50, with the same figures), most of it in the whole circuit's deck.
+The model's sigma is 4% under the samples' at every corner, which is inside the 13% that a 30-sample sigma carries. It is also 1 mV above the all-Pelgrom figure, mostly because the simulated M1 to M3 term (3.16 mV at tt) is larger than the budget's Pelgrom figure for the same devices, which we have not split further. At the fast corner the npn13G2 units carry more than at the others, by the thermal voltage at 85 C, and the pull-down of the start-up block, short since R29, adds 0.46 mV through its leakage into VG. The OTA's offset at fast is now +0.32 mV against -0.64 mV before that fix, and the model's mean there sits within 0.1 mV of the typical corner's.
+
+The bench took 4.3 core-minutes over the three corners in that run, most of it in the whole circuit's deck. The sensitivity sweep takes about 5 s a corner.
 
 ## Planted faults
 
-tests/faults/gvw_ref_core_r3_short.patch draws the seven left strips of R3 20 um short in layout/gvw_ref_core.py, so R3 and VREF fall by about 10%. The model's threshold reads 0.9460, 0.9472 and 0.9557 V at tt, slow and fast, against 0.9434, 0.9444 and 0.9530 V for the whole circuit, so the model_threshold row fails at every corner while model_agree still holds (`signoff sim` of the model bench on a patched copy of commit 25758b2).
+tests/faults/gvw_ref_core_r1_short.patch draws R1 20 um short in layout/gvw_ref_core.py, which raises G from 9.33 to 10.70 and the threshold with it. Under it the model reads 1.112 to 1.145 V over the three corners, out of the window, so the model_threshold row fails and the fault check counts it caught (CI run of commit 4662946). At the slow corner this threshold lies above the corner's 1.14 V supply, which is why the whole-circuit deck powers up to the top of the supply range.
 
-tests/faults/gvw_ref_core_r1_short.patch, the first fault planted for the model, draws R1 20 um short, which raises the model's threshold to 1.1294 V at the typical corner, against 1.1257 V for the whole circuit (the fault's run in the CI run of commit a839e50). At the slow corner the faulted circuit never leaves reset at 1.14 V, because its rising threshold is above the supply, so the whole-circuit deck finds no falling trip and the bench stops there. The fault check counts a bench that stops as no catch, so this fault stays in as a listed miss in signoff/pending, and the R3 fault, which lowers the threshold, was added beside it.
+tests/faults/gvw_ref_core_r3_short.patch draws the seven left strips of R3 20 um short, so R3 and VREF fall by about 10%. The model reads 0.9472 and 0.9457 V at slow and fast under it, against 0.9441 and 0.9431 V for the whole circuit, but at tt the reference deck's operating point ends in NaN in the extracted npn13G2 units' thermal nodes (the extraction leaves them at the kit's default self-heating) and the bench stops, so the fault check does not count it caught (CI run of commit 4662946). It stays in as a listed miss in signoff/pending. With selft=0 on those units in the bench's copy of the netlist and the sensitivity sweep on the sparse solver, the R3 fault was caught at every corner, but under the R1 fault the sweep's operating point at tt then failed, so that change was not kept (review case R33).

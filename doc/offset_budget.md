@@ -22,14 +22,14 @@ The code-4 tap is placed from the simulated VREF (the divider generator takes `-
 
 | Pair or mirror | Deterministic offset | Threshold shift | Run |
 |---|---|---|---|
-| OTA, VA less VB with the loop closed | -0.04 mV (tt), -0.11 mV (slow), -0.62 mV (fast) | under 1.2 mV at tt and slow; at fast see below | refloop bench, `ota_offset_mv`, extracted core |
+| OTA, VA less VB with the loop closed | -0.01 mV (tt), -0.11 mV (slow), +0.38 mV (fast) | under 1.2 mV at tt and slow, about -4 mV at fast; see below | refloop bench, `ota_offset_mv`, extracted core |
 | Comparator, input-referred trip | shift 0.015 mV from 1.2 V down to 0.95 V (slow) | under 0.1 mV | headroom bench, slow corner, extracted core |
 | M3 against M1 and M2 | drain voltages 0.67 V and 0.70 V at L = 10 um | well under 0.1 mV, not measured | none |
 | Divider, drawn against target ratio | 0.47844 against 0.47847 | -0.06 mV | divider generator's printout |
 
 The OTA's residual at the fast corner was not its own. The start-up block's pull-down on VG, two 1/1 um NMOS gated off once the core runs, leaked 3.5 nA at the fast corner and 85 C, because a long channel has the lower threshold in this kit, and the OTA took an offset of about 0.38 mV per nA to supply it. With the pull-down at 2/0.13 um the leakage is 0.74 nA and the fast corner's threshold sits within 1 mV of the typical corner's at every temperature (gvw_startup failure note).
 
-Taken together, the deterministic spread of the falling threshold over the three corners and -40, 27 and 85 C is 1.0457 to 1.0570 V, 11.3 mV, against the 10 mV that the budget keeps for it (threshold bench, CI run of commit 28df1b1, extracted core). The mismatch samples' means move the same way (1.0471 V at tt, 1.0579 V at fast), and the window holds them with the spread below.
+Taken together, the deterministic spread of the falling threshold over the three corners and -40, 27 and 85 C is 1.0456 to 1.0505 V, 4.9 mV, against the 10 mV that the budget keeps for it (threshold bench, CI run of commit 4662946, extracted core), and 11.3 mV before the start-up fix (CI run of commit 28df1b1). The slow corner's hot end is now the highest. The mismatch samples' means follow (1.0467 V at tt, 1.0482 V at slow, 1.0469 V at fast), and the window holds them with the spread below.
 
 ## Statistical offsets
 
@@ -90,10 +90,10 @@ The vth_fall_mc row runs the threshold bench in 30 mismatch samples at each corn
 
 | Corner | Mean | Sigma | Lowest sample | Highest sample |
 |---|---|---|---|---|
-| tt | 1.0471 V | 9.98 mV | 1.0222 V | 1.0670 V |
-| slow | 1.0482 V | 9.69 mV | 1.0248 V | 1.0650 V |
-| fast | 1.0579 V | 10.35 mV | 1.0309 V | 1.0782 V |
+| tt | 1.0467 V | 9.99 mV | 1.0219 V | 1.0667 V |
+| slow | 1.0482 V | 9.68 mV | 1.0248 V | 1.0649 V |
+| fast | 1.0469 V | 10.60 mV | 1.0202 V | 1.0697 V |
 
-These come from the CI run of commit 28df1b1, on the extracted core. The CI run of commit 1436e0b, before the test-bus switch and the sequencer joined the top level, gave the same figures at tt and slow, and at fast a mean of 1.0577 V, a sigma of 10.36 mV and samples from 1.0307 to 1.0781 V. The run before that (commit a392229) gave 9.93, 10.64 and 10.37 mV with the same seeds. In that revision the timer released RST_N at the slow corner 50 to 55 us into the bench, in the middle of the falling sweep and close to the falling trips, and VREF moved by up to 7.2 mV between the two trips. The rebuilt timer releases before the sweep begins, VREF's move is now at most 3.4 mV, and the slow corner's sigma fell to 9.69 mV. We have not split that change further. The first cut gave 12.4, 11.9 and 13.1 mV with the same seeds on its schematics, and its highest sample at the fast corner was 1.0854 V. The fast corner's highest sample now sits 11.8 mV under 1.09 V, 7.2 mV further from it than in the first cut.
+These come from the CI run of commit 4662946, on the extracted core. The CI run of commit 28df1b1, before the start-up fix, gave 1.0471 V and 9.98 mV at tt, 1.0482 V and 9.69 mV at slow, and at fast a mean of 1.0579 V, a sigma of 10.35 mV and samples from 1.0309 to 1.0782 V: the fix moved the fast corner's mean by 11 mV onto the typical corner's, and its sigma by 0.25 mV, which is inside the 13% that a 30-sample sigma carries. The model puts the start-up block's share at fast at 0.46 mV, through the leakage of its short pull-down. The CI run of commit 1436e0b, before the test-bus switch and the sequencer joined the top level, gave the same figures at tt and slow, and at fast a mean of 1.0577 V, a sigma of 10.36 mV and samples from 1.0307 to 1.0781 V. The run before that (commit a392229) gave 9.93, 10.64 and 10.37 mV with the same seeds. In that revision the timer released RST_N at the slow corner 50 to 55 us into the bench, in the middle of the falling sweep and close to the falling trips, and VREF moved by up to 7.2 mV between the two trips. The rebuilt timer releases before the sweep begins, VREF's move is now at most 3.4 mV, and the slow corner's sigma fell to 9.69 mV. We have not split that change further. The first cut gave 12.4, 11.9 and 13.1 mV with the same seeds on its schematics, and its highest sample at the fast corner was 1.0854 V. The fast corner's highest sample now sits 11.8 mV under 1.09 V, 7.2 mV further from it than in the first cut.
 
-Every sample is inside the window at every corner. The sigma is above 10 mV at the fast corner, which stands in signoff/pending with its figure. What remains is the OTA pair and load (6.6 mV together), which the loop's phase margin ties to their present area, and the bipolar array (5.0 mV). The next step is a reference whose OTA offset reaches the threshold with less gain, such as a larger ratio with its own loop design, or an OTA with a front end that the loop's compensation can carry.
+Every sample is inside the window at every corner. The sigma is above 10 mV at the fast corner, which stands in signoff/pending with its figure. What remains at fast, by the model's sensitivity runs at that corner, is the bipolar array (6.5 mV, up with the thermal voltage at 85 C) and the OTA pair and load (6.6 mV together), which the loop's phase margin ties to their present area. The next step is a reference whose OTA offset reaches the threshold with less gain, such as a larger ratio with its own loop design, or an OTA with a front end that the loop's compensation can carry.
