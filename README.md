@@ -143,7 +143,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make schematics` | the PNG pictures of every leaf schematic in doc/schematics (needs rsvg-convert, from Debian's librsvg2-bin) |
 | `make compare REV=...` | netgen's match of every leaf's netlist against the same schematics at an earlier revision |
 
-CI (`.ci/run`) installs what it uses, runs the two commands above on its clean checkout, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 3109 s (CI run of commit 4662946), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took 2808 s of it (2567 s for its rows, with 335 core-minutes in its benches, and 242 s for its four planted faults), the set-up with `make cycle` and `make test` about 260 s, and the three drawn blocks' configurations about 40 s together, by the times their items print.
+CI (`.ci/run`) installs what it uses, runs the two commands above on its clean checkout, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 3109 s (CI run of commit 4662946), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took 2808 s of it (2567 s for its rows, with 335 core-minutes in its benches, and 242 s for its four planted faults), the set-up with `make cycle` and `make test` about 260 s, and the three drawn blocks' configurations about 40 s together, by the times their items print. The CI run of commit cc5bf79, which changed only documents, gave the same figures in 3090 s, with the verdicts SIGNOFF OPEN for the circuit and SIGNOFF PASS for the three drawn blocks.
 
 | Bench | Runs | Core-minutes | Wall minutes |
 |---|---|---|---|
