@@ -10,7 +10,7 @@ vsup vdiv 0 dc <<vtrip>> ac 1
 vcmp vdd 0 <<vtrip>>
 vref vref 0 <<vref>>
 ibias vdd ib <<ibias>>
-xdiv vdiv 0 0 0 vdiv 0 0 0 tap gvw_divider
+xdiv vdiv 0 0 0 vdiv 0 0 0 tap <<divider>>
 xw_tap tap 0 cparasitic C=10f
 xcmp vdd 0 tap vref ib cmp_ok gvw_cmp
 

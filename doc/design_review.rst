@@ -392,3 +392,77 @@ its end can move above a sample's falling threshold, and the release would then
 wait for it. Breaking the OTA's self-bias loop at low supply (a tail current that
 cannot exceed a fixed multiple of the start-up sense) is still the fix we expect
 to try.
+
+Retention variant
+-----------------
+
+The plan of galvoltwatch_ret was reviewed before its cells were sized, and V1 to
+V5 are the faults found. The review benches of V1, V2 and V5 (copy, ota_headroom
+and refok_trip in signoff/galvoltwatch_ret.toml, which no row reads) were run
+with ``signoff sim`` on this revision's cells, in the run folders named; the
+rows named are from the CI run that the README gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - Slow, -40 C, 0.9 to 0.72 V: M1 has 0.11 V of source-drain, and a copy M3
+       whose drain sits lower would copy it 0.6% high, 2.4 mV of VREF.
+     - blocks headroom_ref
+     - M3 drives a 21-unit R3 string with VREF at the tap 14 units up, so its
+       drain (R3TOP) sits at VA's level; M1 to M3 are single 54/10 um devices.
+     - copy bench at slow, -40 C (build/review_copy, schematic core); row
+       headroom_ref
+     - met: M3 to M1 ratio 1.0001 at 0.9 V and 1.0002 at 0.72 V, a copy error
+       of 0.016%; R3TOP 0.608 V against VA 0.610 V at 0.72 V; VREF 1.19 mV higher
+   * - V2
+     - Fast, 85 C, 0.99 V: with a = 0.75 the OTA's tail has 63 mV; at slow,
+       -40 C, 0.72 V the pair has 47 mV.
+     - blocks ref_stability and headroom_ref
+     - M1 to M3 at W/L 5.4 lift VG to 0.34 V at slow, 0.72 V; the split's taps
+       are bypassed by CTA and CTB (2 pF each) for the phase margin.
+     - ota_headroom bench at slow 0.72 V and fast 0.99 V (build/review_ota_slow,
+       build/review_ota_fast); row ref_stability at every corner
+     - met: tail 0.165 V at slow and 0.104 V at fast; the four-device pair stack
+       0.110 V (diode side) and 0.176 V at slow; the load 0.445 V and 0.378 V
+       at slow. The pair's lower devices read 8 to 33 mV, as a stack of one
+       long channel does
+   * - V3
+     - The plan's spread table gave 7.8 mV where the terms add to 9.4 mV, which
+       leaves 2.7 sigma at the fast corner.
+     - degrades margin; vth_fall_mc
+     - The split from the same 1 x 162.25 um units as R2, not from units of
+       four times the area, and the OTA of galvoltwatch; a wider OTA pair with a
+       40 um CVG was simulated (ramp error 17% lower, start-up 6 to 12 us
+       slower, phase margin 47.8 deg) and not kept.
+     - rows vth_fall_mc and vth_fall_sigma (7 mV) at the three corners; the
+       model's yield
+     - open: see the README's results and signoff/pending. The model bench
+       puts sigma at 9.6 to 10.1 mV, its yield at 98.5 to 99.6%
+   * - V4
+     - VREF's tap resistance times 1 pF gave 22 us for 1% before the core had
+       started.
+     - blocks ref_startup
+     - CREF 0.6 pF (20 x 20 um) on a tap of 4 MOhm at slow, -40 C, 2.4 us.
+     - startup bench at every corner; brownout bench's VREF excursion
+     - open: settling 28 to 46 us, limited by the loop (the start-up failure
+       note), listed in signoff/pending; VREF's excursion during the fall is in
+       the README
+   * - V5
+     - gvw_startup reused at half the core current: QX starves and REF_OK never
+       rises.
+     - blocks function_tt, function_all and release_delay
+     - gvw_startup_ret: RX of 36 units of 324.5 um (twice R2), QX and QY of Nx=2
+       units, the VG copies scaled to M1's W/L.
+     - cycle and powerup at every corner; refok_trip bench (build/review_trip)
+     - met in the refok_trip bench: REF_OK rises at 0.583, 0.733 and 0.460 V
+       (tt, slow, fast), under the rising threshold; the sense copy has 0.157 V
+       at slow, -40 C where the supply crosses 0.81 V. cycle and powerup in the
+       README

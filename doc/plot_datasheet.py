@@ -10,6 +10,7 @@ from pathlib import Path
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 CORNERS = ("tt", "slow", "fast")
 WINDOW_V = (1.00, 1.09)
+WINDOW_RET_V = (0.755, 0.825)
 
 
 # READING
@@ -103,7 +104,7 @@ def _save(plt, figure, output, source):
     plt.close(figure)
 
 
-def plot_threshold_temperature(spec, output):
+def plot_threshold_temperature(spec, output, window=WINDOW_V):
     plt, figure, axis = _figure()
     for corner, style in zip(CORNERS, ("o-", "s--", "^:")):
         for name, label in (("vth_fall_v", "falling"), ("vth_rise_v", "rising")):
@@ -113,7 +114,7 @@ def plot_threshold_temperature(spec, output):
             if not points:
                 raise ValueError(f"no {name} over temperature at {corner}")
             axis.plot(*zip(*points), style, label=f"{corner}, {label}")
-    for limit in WINDOW_V:
+    for limit in window:
         axis.axhline(limit, color="grey", linewidth=0.8)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("threshold (V)")
@@ -122,14 +123,14 @@ def plot_threshold_temperature(spec, output):
     _save(plt, figure, output, "the threshold bench at -40, 27 and 85 C")
 
 
-def plot_threshold_histogram(spec, output):
+def plot_threshold_histogram(spec, output, window=WINDOW_V):
     plt, figure, axis = _figure()
     values = {corner: [value for run_corner, changes, sample, value in collect(spec, "threshold", "vth_fall_v")
                        if run_corner == corner and sample] for corner in CORNERS}
     if not all(values.values()):
         raise ValueError("no mismatch samples of the threshold at some corner")
-    axis.hist([values[corner] for corner in CORNERS], bins=16, range=(1.00, 1.09), label=CORNERS)
-    for limit in WINDOW_V:
+    axis.hist([values[corner] for corner in CORNERS], bins=16, range=window, label=CORNERS)
+    for limit in window:
         axis.axvline(limit, color="grey", linewidth=0.8)
     axis.set_xlabel("falling threshold, code 4 (V)")
     axis.set_ylabel("samples")
@@ -216,8 +217,12 @@ def main(argv=None):
     parser.add_argument("--dips", required=True, help="spec folder of a run of the dips bench")
     parser.add_argument("--flow", required=True, help="reports folder of a run of the flow bench")
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
+    parser.add_argument("--ret", help="spec folder of a run of signoff/galvoltwatch_ret.toml, for its two threshold plots")
     args = parser.parse_args(argv)
     out = Path(args.out)
+    if args.ret:
+        plot_threshold_temperature(args.ret, out / "threshold_temperature_ret.png", WINDOW_RET_V)
+        plot_threshold_histogram(args.ret, out / "threshold_mismatch_ret.png", WINDOW_RET_V)
     plot_threshold_temperature(args.spec, out / "threshold_temperature.png")
     plot_threshold_histogram(args.spec, out / "threshold_mismatch.png")
     plot_release(args.spec, out / "release_delay.png")

@@ -75,8 +75,10 @@ def tall_stack(frame, bottom, top, x, y):
 
 # BIPOLAR ARRAY
 PITCH_X, PITCH_Y = 6.7, 7.11         # npn13G2 outlines abut
+EMITTER_PITCH = 1.85                 # each emitter past the first widens the PCell by this
 UNIT_LEFT, UNIT_BOTTOM = 3.35, 3.33  # PCell origin from its outline
 COLLECTOR_Y, BASE_Y = 1.13, -1.14    # Metal1 bars of the PCell
+COLLECTOR_Y_WIDE = 1.24              # the collector bar of Nx = 2 and more is wider
 TIE_ROWS = (4, ROWS - 6)             # a ptap strip above each, symmetric about the centre
 
 
@@ -88,13 +90,16 @@ def rises(row, net):
     return upward if net == "VQ8" else not upward
 
 
-def hbt_array(block, x0, y0):
+def hbt_array(block, x0, y0, nx=1):
     """Returns the outline of the array with its dummies, and for VA and VQ8 the x of the trunk and the y of
     its lowest track."""
     frame = Frame(block, 0, 0)
+    stretch = (nx - 1) * EMITTER_PITCH
+    pitch_x = PITCH_X + stretch
+    collector_y = COLLECTOR_Y if nx == 1 else COLLECTOR_Y_WIDE
     ring_gap, ring_width = 0.6, 1.0
     tie_pitch = 2 * ring_gap + ring_width
-    width = (COLS + 2) * PITCH_X
+    width = (COLS + 2) * pitch_x
     height = (ROWS + 2) * PITCH_Y + len(TIE_ROWS) * tie_pitch
     left, right = x0 - ring_gap - ring_width, x0 + width + ring_gap + ring_width
     bottom, top = y0 - ring_gap - ring_width, y0 + height + ring_gap + ring_width
@@ -122,8 +127,8 @@ def hbt_array(block, x0, y0):
     for row in range(-1, ROWS + 1):
         cy = unit_y(row)
         for col in range(-1, COLS + 1):
-            cx = x0 + UNIT_LEFT + (col + 1) * PITCH_X
-            block.device("npn13G2", {"Nx": 1}, cx, cy)
+            cx = x0 + UNIT_LEFT + (col + 1) * pitch_x
+            block.device("npn13G2", {"Nx": nx}, cx, cy)
             # dummies: every terminal on VSS
             if row in (-1, ROWS) or col in (-1, COLS):
                 for side in (-1, 1):
@@ -132,10 +137,10 @@ def hbt_array(block, x0, y0):
                 continue
             # Collector to base by one short outside the emitter Metal2. A short under it,
             # where the dummies keep theirs, adds about 0.4 fF of wiring to every unit.
-            block.box("Metal1", cx + 0.9, cy - 1.26, cx + 1.2, cy + 1.25)
+            block.box("Metal1", cx + stretch + 0.9, cy - 1.26, cx + stretch + 1.2, cy + 1.25)
             net = "VA" if row in Q1_ROWS and col in Q1_COLS else "VQ8"
             if rises(row, net):
-                y, track = cy + COLLECTOR_Y, cy - UNIT_BOTTOM + PITCH_Y
+                y, track = cy + collector_y, cy - UNIT_BOTTOM + PITCH_Y
             else:
                 y, track = cy + BASE_Y, cy - UNIT_BOTTOM
             frame.vias("Metal1", "Metal3", cx, y)
@@ -488,4 +493,5 @@ def main():
     block.write(output)
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -13,6 +13,17 @@ HBT_AREA_SIGMA = 0.10          # every npn13G2 instance, whatever its Nx
 RHIGH_AR_UM = 0.048            # sigma(dR/R) = 0.048 um / sqrt(W L)
 THERMAL_VOLTAGE_MV = 25.85     # 27 C
 
+# galvoltwatch_ret's drawn sizes, where they differ from galvoltwatch's
+RETENTION = {
+    "r1": (1.0, 584.0),                          # four 146 um pieces
+    "r2": (1.0, 5841.0),                         # R2A and R2B, each 36 units
+    "r3": (1.0, 2271.5),                         # the 14 units below VREF's tap
+    "tap_ratio": 0.75,                           # 27 of 36 units below VAS and VBS
+    "q1_share": 0.54,                            # Q1 in its branch, typical corner
+    "divider_top": (1.0, 1060.95),               # drawn area above the code-4 tap
+    "divider_bottom": (1.0, 1087.58),            # and below it
+}
+
 
 def _positive(**values):
     for name, value in values.items():
@@ -62,6 +73,7 @@ class Design:
     cmp_load_gm_ratio: float = 0.4
     divider_top: tuple = (1.0, 1049.8)           # total drawn area above the code-4 tap
     divider_bottom: tuple = (1.0, 963.2)         # and below it
+    tap_ratio: float = 1.0                       # a: the OTA reads VA and VB on taps of R2A and R2B
     thermal_voltage_mv: float = THERMAL_VOLTAGE_MV
     extras: dict = field(default_factory=dict)
 
@@ -83,8 +95,14 @@ class Design:
         return self.gain_g * self.gain_vbg
 
     @property
-    def gain_ota(self):
+    def gain_va_vb(self):
+        """Threshold change for a unit change of VA - VB."""
         return (1.0 + self.gain_g) * self.gain_vbg
+
+    @property
+    def gain_ota(self):
+        """Threshold change for a unit offset at the OTA's inputs, which reaches VA - VB over a."""
+        return self.gain_va_vb / self.tap_ratio
 
     @property
     def gain_cmp(self):
@@ -94,6 +112,8 @@ class Design:
 def contributions(design):
     """Threshold sigma in mV of each contributor, as (name, rule, sigma_mv)."""
     d = design
+    if not 0.0 < d.tap_ratio <= 1.0:
+        raise ValueError(f"tap ratio must lie above 0 and at most 1, not {d.tap_ratio!r}")
     vt = d.thermal_voltage_mv
     rows = []
 
@@ -122,6 +142,9 @@ def contributions(design):
     r2_split = vt * (d.vbe1 / d.vbg) / d.q1_share * e2 * math.sqrt(2.0) * d.gain_dvbe
     rows.append(("R1, R2A, R2B, R3", "rhigh, 0.048 um / sqrt(W L)", math.hypot(relative * d.threshold * 1000.0, r2_split)))
 
+    if d.tap_ratio != 1.0:
+        rows.append(("R2 tap ratio", f"a = {d.tap_ratio:g} on each side", tap_sigma(d) * d.vbe1 * d.gain_va_vb * 1000.0))
+
     cmp = math.hypot(pair_sigma(NMOS_AVT_MV_UM, *d.cmp_pair), pair_sigma(PMOS_AVT_MV_UM, *d.cmp_load) * d.cmp_load_gm_ratio)
     rows.append(("Comparator pair and mirror", f"NMOS {d.cmp_pair[0]:g}/{d.cmp_pair[1]:g}, times {d.gain_cmp:.2f}", cmp * d.gain_cmp))
 
@@ -129,6 +152,21 @@ def contributions(design):
     bottom = device_sigma(RHIGH_AR_UM, *d.divider_bottom)
     rows.append(("Divider ratio", "rhigh 1 um units", (1.0 - d.k4) * math.hypot(top, bottom) * d.threshold * 1000.0))
     return rows
+
+
+def tap_sigma(design):
+    """Relative sigma of R2A's tap ratio against R2B's.
+
+    With a = Rlow / (Rlow + Rhigh), da/a = (1 - a)(dRlow/Rlow - dRhigh/Rhigh),
+    each part by its own share of the string's area. A difference of the two
+    ratios moves VA - VB by that much of VA."""
+    width, length = design.r2
+    a = design.tap_ratio
+    if not 0.0 < a < 1.0:
+        raise ValueError(f"tap ratio must lie between 0 and 1, not {a!r}")
+    low = device_sigma(RHIGH_AR_UM, width, a * length)
+    high = device_sigma(RHIGH_AR_UM, width, (1.0 - a) * length)
+    return math.sqrt(2.0) * (1.0 - a) * math.hypot(low, high)
 
 
 def total(rows):

@@ -88,9 +88,12 @@ def thermal_voltage_mv(temp_c):
     return 1000 * BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
-def vbg(vbe1, dvbe, gain_g, ota_offset=0.0):
-    """VBG = VBE1 + G dVBE, less (1 + G) times the OTA's offset VA - VB."""
-    return vbe1 + gain_g * dvbe - (1 + gain_g) * ota_offset
+def vbg(vbe1, dvbe, gain_g, ota_offset=0.0, tap_ratio=1.0):
+    """VBG = VBE1 + G dVBE, less (1 + G) times VA - VB.
+
+    The OTA holds its inputs at its offset, and where it reads VA and VB through
+    taps at the fraction a, VA - VB is that offset over a."""
+    return vbe1 + gain_g * dvbe - (1 + gain_g) * ota_offset / tap_ratio
 
 
 def vref(r3_r2, bandgap, mirror_error=0.0):
@@ -124,6 +127,7 @@ class Corner:
     cmp_offset: float
     k4: float
     temp_c: float
+    tap_ratio: float = 1.0     # a, the OTA's inputs over VA and VB
 
     @property
     def gain_g(self):
@@ -134,8 +138,12 @@ class Corner:
         return self.r3 / self.r2
 
     @property
+    def va_vb(self):
+        return self.ota_offset / self.tap_ratio
+
+    @property
     def bandgap(self):
-        return vbg(self.vbe1, self.dvbe, self.gain_g, self.ota_offset)
+        return vbg(self.vbe1, self.dvbe, self.gain_g, self.ota_offset, self.tap_ratio)
 
     @property
     def mirror_error(self):
@@ -153,7 +161,7 @@ class Corner:
     def gains(self):
         """Threshold change per unit of each source: V/V for offsets, V per unit for relative errors."""
         copy = self.r3_r2 * (1 + self.mirror_error) / self.k4
-        return {"ota": (1 + self.gain_g) * copy, "hbt": self.gain_g * copy,
+        return {"ota": (1 + self.gain_g) * copy / self.tap_ratio, "hbt": self.gain_g * copy,
                 "cmp": 1 / self.k4, "vref": self.vref / self.k4,
                 "divider": (1 - self.k4) * self.vth_fall}
 
@@ -183,8 +191,10 @@ def contributions(corner, simulated, cmp_sigma_mv, design):
     if not simulated:
         raise ValueError("no simulated contributors")
     rows = [(name, "sensitivity at the corner, kit mismatch", sigma, "vref") for name, sigma in simulated.items()]
-    core_rhigh = dict((name, sigma) for name, _, sigma in budget.contributions(design))["R1, R2A, R2B, R3"]
-    rows.append(("core rhigh", "Pelgrom, rhigh, at the corner's operating point", core_rhigh, "vref"))
+    pelgrom = dict((name, sigma) for name, _, sigma in budget.contributions(design))
+    rows.append(("core rhigh", "Pelgrom, rhigh, at the corner's operating point", pelgrom["R1, R2A, R2B, R3"], "vref"))
+    if "R2 tap ratio" in pelgrom:
+        rows.append(("R2 tap ratio", "Pelgrom, rhigh, at the corner's VBE1", pelgrom["R2 tap ratio"], "vref"))
     rows.append(("comparator pair and load", "Pelgrom, gm ratio from the operating point",
                  cmp_sigma_mv * corner.gains()["cmp"], "cmp"))
     rows.append(("divider ratio", "Pelgrom, rhigh", 1000 * divider_sigma(design) * corner.gains()["divider"], "divider"))

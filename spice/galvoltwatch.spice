@@ -1,5 +1,17 @@
 * galvoltwatch top level
+* REFERENCE START-UP ALLOWANCE
+* The reference settles within 1% in 20 us of a supply step (startup bench,
+* slow corner 19.1 us); whole-circuit benches hold the supply this long after
+* power-up before they sweep it.
+.param ref_settle = 20u
+
 .subckt galvoltwatch VDD VSS RST_N TRIM0 TRIM1 TRIM2 ST CLK PASS FAIL ATB
+
+* SUPPLY DECOUPLING
+* 20 pF of MIM (115 x 115 um, for the top level's floorplan, which is not
+* drawn yet). Without it, a client's clock buffer on the same VDD behind 10 Ohm
+* stopped the slow-corner transient in the HBT array at a clock edge.
+xdecap VDD VSS cap_cmim w=115e-6 l=115e-6 m=1
 
 * REFERENCE
 xcore VDD VSS vg va vb vref ib_ota ib_cmp ib_tmr ib_su gvw_ref_core

@@ -4,17 +4,42 @@ from pathlib import Path
 
 from release_blocks import draw
 
-# THRESHOLDS
-VREF = 0.500          # V, the reference the taps are set for
-FALL_CODE4 = 1.045    # V, falling threshold at trim code 4
-TRIM_STEP = 0.014     # V a code
-HYSTERESIS = 0.023    # V at code 4, from R_HYS alone
-TEST_LOW = 1.55       # V, TLO trips here, well above the 1.40 V it must pass
-TEST_HIGH = 0.88      # V, THI trips here, well below the 0.97 V it must pass
-
-# RHIGH STRING
-STRING_OHMS = 3.0e6
-PIECE_OHMS = 19.5e3   # about one trim step
+# THRESHOLDS AND STRING
+# galvoltwatch and its 0.9 V retention variant. The variant's test taps keep
+# the base's margins scaled by 0.9/1.2, so TLO must read low up to 1.05 V and
+# THI high down to 0.73 V. On the threshold bench's 2 mV/us ramps the variant's
+# comparator adds about 5 mV to R_HYS's share and VREF another 6 to 12 mV, as
+# its slower reference loop lags the supply and recovers from the dip to 0.72 V
+# (R_HYS set for 14.6 mV read 22.8 to 31.7 mV, and for 7.6 mV 17.2 to 25.2 mV
+# with the larger CVG), so R_HYS is set for 6.4 mV.
+VARIANTS = {
+    "base": dict(
+        cell="gvw_divider",
+        vref=0.500,           # V, the reference the taps are set for
+        fall_code4=1.045,     # V, falling threshold at trim code 4
+        trim_step=0.014,      # V a code
+        hysteresis=0.023,     # V at code 4, from R_HYS alone
+        test_low=1.55,        # V, TLO trips here, well above the 1.40 V it must pass
+        test_high=0.88,       # V, THI trips here, well below the 0.97 V it must pass
+        string_ohms=3.0e6,
+        piece_ohms=19.5e3,    # about one trim step
+        switch=(2, 2, "under 3k at slow, -40 C, 0.95 V"),
+        mux=(0.5, "long L for low Vth at 0.95 V"),
+    ),
+    "ret": dict(
+        cell="gvw_divider_ret",
+        vref=0.400,
+        fall_code4=0.790,
+        trim_step=0.0105,
+        hysteresis=0.0064,    # V, about 20 mV with the comparator's and VREF's shares on 2 mV/us ramps
+        test_low=1.16,        # V, above the 1.05 V TLO must pass
+        test_high=0.66,       # V, below the 0.73 V THI must pass
+        string_ohms=3.2e6,    # 0.28 uA at 0.9 V
+        piece_ohms=21.0e3,
+        switch=(4, 4, "under 1k at slow, -40 C, 0.72 V"),
+        mux=(2.0, "long L for low Vth, wide for the tap lag at 0.8 V"),
+    ),
+}
 WIDTH = 1.0           # um
 SHEET = 1360.0        # Ohm/sq at tt, 27 C
 WIDTH_LOSS = 0.08     # um, model width reduction
@@ -33,25 +58,26 @@ def piece_length(ohms):
     return round(length / GRID) * GRID
 
 
-def tap_targets(vref):
-    taps = {"thi": vref / TEST_HIGH}
+def tap_targets(variant, vref):
+    fall = variant["fall_code4"]
+    taps = {"thi": vref / variant["test_high"]}
     for code in range(8):
-        taps[f"t{code}"] = vref / (FALL_CODE4 + (code - 4) * TRIM_STEP)
-    taps["tlo"] = vref / TEST_LOW
+        taps[f"t{code}"] = vref / (fall + (code - 4) * variant["trim_step"])
+    taps["tlo"] = vref / variant["test_low"]
     # R_HYS sets the code-4 rising threshold when the switch shorts it.
-    code4 = vref / FALL_CODE4
-    gain = (FALL_CODE4 + HYSTERESIS) / vref
+    code4 = vref / fall
+    gain = (fall + variant["hysteresis"]) / vref
     taps["bottom"] = (gain * code4 - 1) / (gain - 1)
     return taps
 
 
-def segments(taps):
+def segments(variant, taps):
     nodes = ["VDD"] + list(taps) + ["VSS"]
     ratio = dict(taps, VDD=1.0, VSS=0.0)
     result = []
     for upper, lower in zip(nodes, nodes[1:]):
-        ohms = (ratio[upper] - ratio[lower]) * STRING_OHMS
-        count = max(1, round(ohms / PIECE_OHMS))
+        ohms = (ratio[upper] - ratio[lower]) * variant["string_ohms"]
+        count = max(1, round(ohms / variant["piece_ohms"]))
         result.append((upper, lower, count, piece_length(ohms / count)))
     return result
 
@@ -101,7 +127,7 @@ BLOCK_ROWS = (130, 280, 430, 580)
 DECODER_BANDS = (2300, 3250)
 
 
-def build(string, vref):
+def build(variant, string, vref, script):
     devices, places, notes = [], {}, []
 
     # STRING
@@ -122,7 +148,8 @@ def build(string, vref):
     right = COLUMN_PITCH * ((index - 1) // PIECES_A_COLUMN) + COLUMN_PITCH
 
     # HYSTERESIS SWITCH
-    devices.append(mos("n", "MHYS", "bottom", "HYS", "VSS", 2, 0.13, "under 3k at slow, -40 C, 0.95 V", ng=2))
+    width, fingers, note = variant["switch"]
+    devices.append(mos("n", "MHYS", "bottom", "HYS", "VSS", width, 0.13, note, ng=fingers))
     places["MHYS"] = (right + 100, 1900)
 
     # DECODER
@@ -156,8 +183,9 @@ def build(string, vref):
 
     # TAP MUX
     for i, (tap, select, _) in enumerate(selects):
-        devices.append(mos("n", f"MN{tap}", tap, select, "TAP", 0.5, 0.5, "long L for low Vth at 0.95 V"))
-        devices.append(mos("p", f"MP{tap}", tap, f"{select}_b", "TAP", 0.5, 0.5, "pairs the NMOS below 0.5 V"))
+        width, note = variant["mux"]
+        devices.append(mos("n", f"MN{tap}", tap, select, "TAP", width, 0.5, note))
+        devices.append(mos("p", f"MP{tap}", tap, f"{select}_b", "TAP", width, 0.5, "pairs the NMOS below 0.5 V"))
         places[f"MN{tap}"] = (right + 100, 150 + 170 * i)
         places[f"MP{tap}"] = (right + 400, 150 + 170 * i)
 
@@ -170,7 +198,7 @@ def build(string, vref):
     devices.append(wire_load("C12", "bottom", "3f"))
     places["C12"] = (right + 400, 1900)
 
-    notice = (f"Generated by xschem/divider_string.py for VREF = {vref:.4f} V. "
+    notice = (f"Generated by {script} for VREF = {vref:.4f} V. "
               "Edit the script and run it again, not this file.")
     ports = [("io", "VDD"), ("io", "VSS"), ("in", "TRIM0"), ("in", "TRIM1"), ("in", "TRIM2"),
              ("in", "HYS"), ("in", "TEST_EN"), ("in", "TEST_SEL"), ("out", "TAP")]
@@ -185,13 +213,18 @@ def build(string, vref):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Types out the gvw_divider schematic from its tap ratios.")
-    parser.add_argument("--vref", type=float, default=VREF, help="reference the taps are set for, V")
-    parser.add_argument("--output", type=Path, default=Path(__file__).with_name("gvw_divider.sch"))
+    parser = argparse.ArgumentParser(description="Types out a gvw_divider schematic from its tap ratios.")
+    parser.add_argument("--variant", choices=sorted(VARIANTS), default="base")
+    parser.add_argument("--vref", type=float, help="reference the taps are set for, V")
+    parser.add_argument("--output", type=Path)
     args = parser.parse_args()
+    variant = VARIANTS[args.variant]
+    vref = variant["vref"] if args.vref is None else args.vref
+    output = args.output or Path(__file__).with_name(variant["cell"] + ".sch")
+    script = "xschem/divider_string.py" + ("" if args.variant == "base" else f" --variant {args.variant}")
 
-    targets = tap_targets(args.vref)
-    string = segments(targets)
+    targets = tap_targets(variant, vref)
+    string = segments(variant, targets)
     total, ratios, hys = achieved(string)
 
     print(f"string {total / 1e6:.4f} MOhm, {sum(c * l for _, _, c, l in string):.0f} um2 at {WIDTH:g} um wide, "
@@ -200,12 +233,12 @@ def main():
     for upper, lower, count, length in string:
         line = f"{upper + ' to ' + lower:16}{count:7}{length:11.3f}"
         if lower in ratios and lower not in ("bottom", "VSS"):
-            line += f"{lower:>6}{targets[lower]:10.5f}{ratios[lower]:10.5f}{args.vref / ratios[lower]:12.4f}"
+            line += f"{lower:>6}{targets[lower]:10.5f}{ratios[lower]:10.5f}{vref / ratios[lower]:12.4f}"
         print(line)
     rising = (ratios["t4"] * total - hys) / (total - hys)
-    print(f"R_HYS {hys / 1e3:.1f} kOhm ({hys / total:.2%}), code 4 rising at {args.vref / rising:.4f} V")
+    print(f"R_HYS {hys / 1e3:.1f} kOhm ({hys / total:.2%}), code 4 rising at {vref / rising:.4f} V")
 
-    args.output.write_text(build(string, args.vref))
+    output.write_text(build(variant, string, vref, script))
 
 
 if __name__ == "__main__":

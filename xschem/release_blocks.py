@@ -458,13 +458,17 @@ RST = [
     pmos("M25", "HYS", "q_n", "VDD", 0.5, 0.5, "15 fF wire and divider switch"),
     nmos("M26", "HYS", "q_n", "VSS", 0.3, 0.5, "15 fF wire and divider switch"),
     # release NAND2
-    pmos("M27", "release_n", "q_n", "VDD", 0.5, 0.5, "charges 120 fF of M32 gate"),
-    pmos("M28", "release_n", "DONE", "VDD", 0.5, 0.5, "charges 120 fF of M32 gate"),
+    pmos("M27", "release_n", "q_n", "VDD", 0.5, 0.5, "charges M32 gate and C5"),
+    pmos("M28", "release_n", "DONE", "VDD", 0.5, 0.5, "charges M32 gate and C5"),
     nmos("M29", "release_n", "q_n", "release_1", 0.3, 1, "no timing need"),
     nmos("M30", "release_1", "DONE", "VSS", 0.3, 1, "no timing need"),
     # RST_N driver
     pmos("M31", "RST_N", "release_n", "VDD", 0.5, 0.5, "drives buf_1 and 20 fF"),
     nmos("M32", "RST_N", "release_n", "VSS", 2, 4, "L 4, Vth 0.27 V at slow, -40 C"),
+    # power-up hold
+    cmim("C5", "release_n", "VDD", 12, 12,
+         "216 fF, lifts release_n with a fast supply edge so that M32 is on and M31 off"),
+    cmim("C6", "RST_N", "VSS", 12, 12, "216 fF, takes what M32 gate couples into RST_N"),
     # wire loads
     cpara("C1", "q", "3f", "short net"),
     cpara("C2", "q_n", "4f", "short net"),
@@ -578,6 +582,7 @@ def rst_places():
         "M25": (1700, b["P1"]), "M26": (1700, b["N1"]),
         "M27": (2100, b["P1"]), "M28": (2400, b["P1"]), "M29": (2100, b["N2"]), "M30": (2100, b["N1"]),
         "C4": (2420, b["N3"]), "M31": (2800, b["P1"]), "M32": (2800, b["N1"]),
+        "C5": (3300, b["P1"] + 60), "C6": (3300, b["N1"]),
     }
 
 

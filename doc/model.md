@@ -93,3 +93,74 @@ The bench took 4.3 core-minutes over the three corners in that run, most of it i
 tests/faults/gvw_ref_core_r1_short.patch draws R1 20 um short in layout/gvw_ref_core.py, which raises G from 9.33 to 10.70 and the threshold with it. Under it the model reads 1.112 to 1.145 V over the three corners, out of the window, so the model_threshold row fails and the fault check counts it caught (CI run of commit 4662946). At the slow corner this threshold lies above the corner's 1.14 V supply, which is why the whole-circuit deck powers up to the top of the supply range.
 
 tests/faults/gvw_ref_core_r3_short.patch draws the seven left strips of R3 20 um short, so R3 and VREF fall by about 10%. The model reads 0.9472 and 0.9457 V at slow and fast under it, against 0.9441 and 0.9431 V for the whole circuit, but at tt the reference deck's operating point ends in NaN in the extracted npn13G2 units' thermal nodes (the extraction leaves them at the kit's default self-heating) and the bench stops, so the fault check does not count it caught (CI run of commit 4662946). It stays in as a listed miss in signoff/pending. With selft=0 on those units in the bench's copy of the netlist and the sensitivity sweep on the sparse solver, the R3 fault was caught at every corner, but under the R1 fault the sweep's operating point at tt then failed, so that change was not kept (review case R33).
+
+## Retention variant
+
+galvoltwatch_ret's model runs in the same bench, started as `model/model_bench.py --variant ret` by the variant's configuration. The bench then reads gvw_ref_core_ret, gvw_startup_ret and gvw_divider_ret in place of galvoltwatch's cells, the variant's top level and locked limits, and it runs the block decks at 0.79 V, the middle of the 0.755 to 0.825 V window.
+
+### Equations
+
+The OTA reads VA and VB through taps of R2A and R2B (VAS and VBS) at the fraction a, 27 of 36 units or 0.750. An offset Vos at its inputs therefore reaches VA - VB as Vos/a. M3 feeds a 21-unit string, and VREF is taken 14 units above VSS, so VREF is the branch current times the part of the string below the tap (R3' here):
+
+    VBG  = VBE1 + G dVBE - (1 + G) Vos / a,   G = R2/R1
+    VREF = (R3'/R2) VBG (1 + e)
+    Vth  = (VREF + Vcmp) / k4
+
+The OTA's gain to the threshold grows by 1/a, and the split adds one source of spread. A difference between the two taps' ratios moves VA - VB by the same share of VA. For each string da/a = (1 - a)(dRlow/Rlow - dRhigh/Rhigh), with each part's sigma by Pelgrom on its own area, and the two strings draw independently.
+
+| Source | Gain to the threshold |
+|---|---|
+| OTA offset at its inputs | (1 + G) (R3'/R2) (1 + e) / (a k4) |
+| R2A's tap ratio against R2B's, relative | VBE1 (1 + G) (R3'/R2) (1 + e) / k4 |
+
+The other rows of the gain table hold with R3' for R3.
+
+### What the bench reads
+
+- model_loop.sp, model_reference.sp, model_resistors.sp and model_mismatch.sp have copies in benches/ret. The loop's instance lines read the taps, and its operating-point hints are given as a level at 27 C and a slope in temperature, because VA moves from 0.61 V at slow to 0.37 V at fast. The reference deck takes the OTA's offset as VAS - VBS and steps vos by a DC sweep from the first operating point. The sensitivity sweep runs on the sparse solver. The resistor deck reads R3' at VREF with M3 off, and a at VAS and VBS left open (tap_a, tap_b). The bench fails if the two ratios differ by more than 1e-4.
+- The path and whole-circuit decks are galvoltwatch's templates with the variant's divider and top cell.
+- M1 to M3 are the branches of PMOS on VG with the largest gate area. The extraction splits each into six 9 um fingers, narrower than the timer's 10/10 um copies, so the widest device no longer finds them. In galvoltwatch this picks the same 18 devices as before.
+- Every npn13G2 instance of Nx = 2 is one unit with its own 10% area draw. The banks are also found inside gvw_hbt_array_ret when the core is simulated from its schematic.
+- A live loop has VDD - VG between 0.15 and 0.6 V (M1 to M3 sit in weak inversion at about 0.29 V), and VA - VB within 2 mV as before.
+- The whole circuit is held at the top of the supply range until 100 us and reaches the ramp's start at 110 us. The variant's reference settles about 80 us after a power-up at slow, -40 C (build/helper_model/diag).
+- The offset budget takes the variant's drawn sizes: R1 of 584 um, R2A and R2B of 36 units, R3' of 14 units, 1060.95 and 1087.58 um2 of divider above and below the code-4 tap, and Q1 with 54% of its branch.
+
+### Figures
+
+From `signoff sim signoff/galvoltwatch_ret.toml model` at each corner, uncommitted working tree of 2026-12-26 on commit d2cdc7f, in build/helper_model/ret (tt), build/helper_model/ret_slow and build/helper_model/ret_fast, on the extracted gvw_ref_core_ret, gvw_ota and gvw_cmp and the schematics of the other cells.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Model threshold (vth_fall_v) | 0.7990 V | 0.7984 V | 0.8045 V |
+| Whole circuit, same corner | 0.7931 V | 0.7922 V | 0.7993 V |
+| Difference (error_mv) | 5.91 mV | 6.20 mV | 5.21 mV |
+| Sigma, simulated at the corner (sigma_mv) | 9.65 mV | 10.06 mV | 9.55 mV |
+| Sigma, all Pelgrom | 8.79 mV | 8.86 mV | 8.63 mV |
+| OTA pair, OTA load | 5.65, 3.68 mV | 5.62, 3.69 mV | 5.58, 3.70 mV |
+| npn13G2 units, M1 to M3 | 4.27, 4.13 mV | 3.52, 5.38 mV | 4.89, 3.33 mV |
+| R2 tap ratio, core rhigh | 2.10, 1.19 mV | 2.66, 1.07 mV | 1.55, 1.27 mV |
+| comparator, divider | 2.39, 0.82 mV | 2.40, 0.82 mV | 2.35, 0.82 mV |
+| OTA sense and tail, start-up, bias copies | 0.26, 0.04, 0.11 mV | 0.19, 0.18, 0.08 mV | 0.25, 1.01, 0.11 mV |
+| Monte Carlo yield (yield_pct) | 99.648% | 99.589% | 98.474% |
+| Monte Carlo mean | 0.7989 V | 0.7983 V | 0.8044 V |
+| Threshold noise, estimate (noise_mv) | 1.12 mV | 1.16 mV | 1.07 mV |
+| of which VREF, divider, comparator | 1.11, 0.10, 0.14 mV | 1.12, 0.20, 0.22 mV | 1.06, 0.09, 0.15 mV |
+| Noise band | 159 kHz | 354 kHz | 200 kHz |
+| VREF | 0.4045 V | 0.4044 V | 0.4070 V |
+| VBE1, dVBE | 0.4828 V, 55.2 mV | 0.6098 V, 42.4 mV | 0.3741 V, 66.6 mV |
+| G | 9.951 | 10.000 | 8.432 |
+| a (tap_ratio) | 0.74999 | 0.74999 | 0.75000 |
+| k4 | 0.50619 | 0.50619 | 0.50627 |
+| OTA offset at its inputs, VA - VB | -0.592, -0.790 mV | -0.400, -0.534 mV | -0.800, -1.066 mV |
+| Comparator offset Vcmp | -0.099 mV | -0.228 mV | +0.250 mV |
+| Threshold shift by the OTA's offset | +6.64 mV | +4.51 mV | +8.55 mV |
+| OTA gain, equation and simulated | 11.22, 12.11 | 11.27, 12.18 | 10.69, 11.90 |
+| e (mirror_error_pct) | -0.309% | +0.015% | -0.200% |
+
+The model sits 5.2 to 6.2 mV above the whole circuit. At slow the whole circuit's VREF read 0.4019 V near the trip against 0.4044 V in the reference deck, which is 5 mV of threshold by itself (a copy of the whole-circuit deck that saves VREF, held at the top of the supply range to 150 us, in build/helper_model/diag). The rest is not split.
+
+The variant's sigma is about 10 mV, as the plan's review expected, and the fast corner's mean sits 5.5 mV above the typical one, so the model's yield is 98.5 to 99.6% against the 99.9% stretch row. The OTA pair and load, M1 to M3 and the npn13G2 units carry most of the sigma, and the split of R2 adds 1.6 to 2.7 mV. The threshold noise (1.1 to 1.2 mV against the 1 mV stretch row) is VREF's own. The OTA's systematic offset (-0.4 to -0.8 mV at its inputs) shifts the threshold by 4.5 to 8.6 mV, against 0.7 mV in galvoltwatch at tt.
+
+At fast the resistor deck reads G as 8.43 against 9.95 and 10.00, and R2A 1.2% below R2B, where galvoltwatch's G moves by 1% over the corners. We have not found why. vth_fall_v comes from the simulated VREF and does not depend on it, but the equation's gains, e and the Pelgrom rows at fast do.
+
+The same bench on galvoltwatch (`signoff sim signoff/galvoltwatch.toml model --corner tt`) writes every deck as the same text before and after these changes (build/helper_model/base_ref and build/helper_model/base). Its figures agree digit for digit but for the whole circuit's trip, which moved by 1 uV (error_mv 3.36 to 3.359) with an edit of galvoltwatch's top level made between the two runs.

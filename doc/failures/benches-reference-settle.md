@@ -1,0 +1,9 @@
+# Whole-circuit benches swept the supply before the variant's reference had settled
+
+## Cause
+
+The threshold and trim benches held the supply for 20 us after power-up before their sweeps, which suited galvoltwatch's reference (19.1 us at slow). galvoltwatch_ret's reference settles in 28 to 46 us, so at tt, -40 C the falling sweep started while VREF was still 0.495 V and the bench read a falling threshold of 0.918 V. The variant's headroom bench read VREF 26 mV off at slow for the same reason.
+
+## Fix
+
+Each top level gives its reference's start-up allowance as the parameter ref_settle (20 us for galvoltwatch, 70 us for galvoltwatch_ret), and the threshold and trim benches hold the supply that long before they sweep it. galvoltwatch's decks come out with the same times as before. The variant's headroom deck runs 60 us later than galvoltwatch's.
