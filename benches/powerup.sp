@@ -9,6 +9,9 @@ vsupply supply 0 pwl(0 0 {50u*vdd/vtop} {vdd})
 rsupply supply vdd 10
 
 .csparam released = {0.9*vdd}
+* The release comes after the reference's start-up allowance (ref_settle, from
+* the top level) and a full release delay, so the run may last that long.
+.csparam t_end = {60u + ref_settle}
 
 .control
 save v(vdd) v(rst_n) v(xdut.cmp_ok) v(xdut.ref_ok)
@@ -16,7 +19,7 @@ save v(vdd) v(rst_n) v(xdut.cmp_ok) v(xdut.ref_ok)
 * The run stops once RST_N is near VDD after the release, since nothing later
 * is read.
 stop when v(rst_n) > $&released
-tran 20n 80u
+tran 20n $&t_end
 
 * WINDOW
 * The comparator can read high while the starved reference is still low, and

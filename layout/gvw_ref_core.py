@@ -169,6 +169,44 @@ STRIP = 2.0                           # strip pitch
 UNIT, R1_UNIT = 162.25, 156.46
 
 
+class Strips:
+    """rhigh strips left to right at the strip pitch, and the links between their pads."""
+
+    def __init__(self, block, frame, kinds, x0, y0, r1_length):
+        self.frame, self.where = frame, {}
+        for strip, kind in enumerate(kinds):
+            x = x0 + strip * STRIP
+            length = r1_length if kind != "dummy" and kind[0] == "R1" else UNIT
+            block.device("rhigh", {"w": "1u", "l": f"{length:g}u", "b": 0}, x, y0)
+            self.where[kind] = strip
+            self.where[("strip", strip)] = (x + 0.5, y0 - 0.28, y0 + length + 0.28)
+
+    def centre(self, kind):
+        return self.where[("strip", self.where[kind])][0]
+
+    def end(self, kind, top):
+        _, bottom, upper = self.where[("strip", self.where[kind])]
+        return upper if top else bottom
+
+    def adjacent(self, first, second, top):
+        y = self.end(first, top)
+        self.frame.box("Metal1", self.centre(first) - 0.48, y - 0.13, self.centre(second) + 0.48, y + 0.13)
+
+    def over(self, first, second, top):
+        # Metal1 around the pad of the strip between
+        y = self.end(first, top)
+        level = y + (0.78 if top else -0.78)
+        for kind in (first, second):
+            self.frame.vertical("Metal1", self.centre(kind), y, level)
+        self.frame.horizontal("Metal1", level, self.centre(first), self.centre(second))
+
+    def under(self, first, second, top):
+        y = self.end(first, top)
+        for kind in (first, second):
+            self.frame.vias("Metal1", "Metal2", self.centre(kind), y)
+        self.frame.box("Metal2", self.centre(first) - 0.145, y - 0.13, self.centre(second) + 0.145, y + 0.13)
+
+
 def resistor_array(block, x0, y0):
     """Strips left to right: dummy, R3 S0..S6, R2A/R2B with R1 in the middle, R3 S7 and P0..P3, dummy.
     Returns the exits (name, x, y) at the top ends and the VSS bar ends."""
@@ -183,38 +221,9 @@ def resistor_array(block, x0, y0):
     kinds += left_half + [("R1", 0), ("R1", 1)] + right_half
     kinds += [("P", 0), ("R3", 7), ("P", 1), ("P", 2), ("P", 3), "dummy"]
 
-    where = {}
-    for strip, kind in enumerate(kinds):
-        x = x0 + strip * STRIP
-        length = R1_UNIT if kind != "dummy" and kind[0] == "R1" else UNIT
-        block.device("rhigh", {"w": "1u", "l": f"{length:g}u", "b": 0}, x, y0)
-        where[kind] = strip
-        where[("strip", strip)] = (x + 0.5, y0 - 0.28, y0 + length + 0.28)
-
-    def centre(kind):
-        return where[("strip", where[kind])][0]
-
-    def end(kind, top):
-        _, bottom, upper = where[("strip", where[kind])]
-        return upper if top else bottom
-
-    def adjacent(first, second, top):
-        y = end(first, top)
-        frame.box("Metal1", centre(first) - 0.48, y - 0.13, centre(second) + 0.48, y + 0.13)
-
-    def over(first, second, top):
-        # Metal1 around the pad of the strip between
-        y = end(first, top)
-        level = y + (0.78 if top else -0.78)
-        for kind in (first, second):
-            frame.vertical("Metal1", centre(kind), y, level)
-        frame.horizontal("Metal1", level, centre(first), centre(second))
-
-    def under(first, second, top):
-        y = end(first, top)
-        for kind in (first, second):
-            frame.vias("Metal1", "Metal2", centre(kind), y)
-        frame.box("Metal2", centre(first) - 0.145, y - 0.13, centre(second) + 0.145, y + 0.13)
+    strips = Strips(block, frame, kinds, x0, y0, R1_UNIT)
+    where, centre, end = strips.where, strips.centre, strips.end
+    adjacent, over, under = strips.adjacent, strips.over, strips.under
 
     # R2A over the B pads on Metal1, R2B under on Metal2; link k at the bottom for even k
     for index in range(17):
@@ -410,6 +419,25 @@ def mirror(block, x0, y0):
     return frame, gaps, tracks, outputs, (ring_left, ring_right, ring_top, ring_bottom)
 
 
+def ports(block, world, place, gaps, outputs, track_y, left_pins):
+    """Bias outputs and VG up to the top edge on Metal3, left_pins on their tracks at the left edge, and the supplies."""
+    rx, my, ring_top, hl, hb, left_end = place
+    top_edge = my - ring_top + 1.5
+    for name, (x, y) in outputs.items():
+        wx = rx + x
+        world.vertical("Metal3", wx, my - y, top_edge - 0.15)
+        block.pin(name, "Metal3", wx - 0.15, top_edge - 0.6, wx + 0.15, top_edge)
+    gx_left = rx + gaps[0]
+    world.vertical("Metal3", gx_left, my + 1.22, top_edge - 0.15)
+    block.pin("VG", "Metal3", gx_left - 0.15, top_edge - 0.6, gx_left + 0.15, top_edge)
+    for name in left_pins:
+        y = track_y[name]
+        block.pin(name, "Metal2", left_end - 0.15, y - 0.15, left_end + 0.6, y + 0.15)
+    vdd_y = my - ring_top - 0.5
+    block.pin("VDD", "Metal1", rx + 20.0, vdd_y - 0.3, rx + 24.0, vdd_y + 0.3)
+    block.pin("VSS", "Metal1", hl + 20.0, hb + 0.2, hl + 24.0, hb + 0.8)
+
+
 def main():
     block = Block("gvw_ref_core")
 
@@ -474,21 +502,7 @@ def main():
     tall_stack(world, "Metal1", "TopMetal1", ring_x, supply_y)
     block.box("TopMetal1", ring_x - 0.82, supply_y - 1.0, cvg_x + 2.0, supply_y + 1.0)
 
-    # PORTS
-    top_edge = my - ring_top + 1.5
-    for name, (x, y) in outputs.items():
-        wx = rx + x
-        world.vertical("Metal3", wx, my - y, top_edge - 0.15)
-        block.pin(name, "Metal3", wx - 0.15, top_edge - 0.6, wx + 0.15, top_edge)
-    gx_left = rx + gaps[0]
-    world.vertical("Metal3", gx_left, my + 1.22, top_edge - 0.15)
-    block.pin("VG", "Metal3", gx_left - 0.15, top_edge - 0.6, gx_left + 0.15, top_edge)
-    for name in ("VA", "VB", "VREF"):
-        y = track_y[name]
-        block.pin(name, "Metal2", left_end - 0.15, y - 0.15, left_end + 0.6, y + 0.15)
-    vdd_y = my - ring_top - 0.5
-    block.pin("VDD", "Metal1", rx + 20.0, vdd_y - 0.3, rx + 24.0, vdd_y + 0.3)
-    block.pin("VSS", "Metal1", hl + 20.0, hb + 0.2, hl + 24.0, hb + 0.8)
+    ports(block, world, (rx, my, ring_top, hl, hb, left_end), gaps, outputs, track_y, ("VA", "VB", "VREF"))
 
     block.write(output)
 

@@ -4,7 +4,7 @@ import sys
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, here)
 from common import Block
-from gvw_ref_core import Frame, stack, ring, tall_stack, column, hbt_array, STRIP, UNIT, GAP, ROW_PITCH, TRACK
+from gvw_ref_core import Frame, Strips, ports, stack, ring, tall_stack, column, hbt_array, STRIP, UNIT, GAP, ROW_PITCH, TRACK
 
 # SIZES
 NX = 2                                # emitters a unit
@@ -33,37 +33,9 @@ def resistor_array(block, x0, y0):
         kinds += [("B", index), ("A", index)]
     kinds += [("R3", index) for index in range(R3_LEFT, R3_UNITS)] + ["dummy"]
 
-    where = {}
-    for strip, kind in enumerate(kinds):
-        x = x0 + strip * STRIP
-        length = R1_UNIT if kind != "dummy" and kind[0] == "R1" else UNIT
-        block.device("rhigh", {"w": "1u", "l": f"{length:g}u", "b": 0}, x, y0)
-        where[kind] = strip
-        where[("strip", strip)] = (x + 0.5, y0 - 0.28, y0 + length + 0.28)
-
-    def centre(kind):
-        return where[("strip", where[kind])][0]
-
-    def end(kind, top):
-        _, bottom, upper = where[("strip", where[kind])]
-        return upper if top else bottom
-
-    def adjacent(first, second, top):
-        y = end(first, top)
-        frame.box("Metal1", centre(first) - 0.48, y - 0.13, centre(second) + 0.48, y + 0.13)
-
-    def over(first, second, top):
-        y = end(first, top)
-        level = y + (0.78 if top else -0.78)
-        for kind in (first, second):
-            frame.vertical("Metal1", centre(kind), y, level)
-        frame.horizontal("Metal1", level, centre(first), centre(second))
-
-    def under(first, second, top):
-        y = end(first, top)
-        for kind in (first, second):
-            frame.vias("Metal1", "Metal2", centre(kind), y)
-        frame.box("Metal2", centre(first) - 0.145, y - 0.13, centre(second) + 0.145, y + 0.13)
+    strips = Strips(block, frame, kinds, x0, y0, R1_UNIT)
+    where, centre, end = strips.where, strips.centre, strips.end
+    adjacent, over, under = strips.adjacent, strips.over, strips.under
 
     # R2A over the B pads on Metal1, R2B under on Metal2; link k at the bottom for even k
     for index in range(R2_UNITS - 1):
@@ -349,21 +321,8 @@ def main():
     tall_stack(world, "Metal1", "TopMetal1", ring_x, supply_y)
     block.box("TopMetal1", ring_x - 0.82, supply_y - 1.0, cvg_x + 2.0, supply_y + 1.0)
 
-    # PORTS
-    top_edge = my - ring_top + 1.5
-    for name, (x, y) in outputs.items():
-        wx = rx + x
-        world.vertical("Metal3", wx, my - y, top_edge - 0.15)
-        block.pin(name, "Metal3", wx - 0.15, top_edge - 0.6, wx + 0.15, top_edge)
-    gx_left = rx + gaps[0]
-    world.vertical("Metal3", gx_left, my + 1.22, top_edge - 0.15)
-    block.pin("VG", "Metal3", gx_left - 0.15, top_edge - 0.6, gx_left + 0.15, top_edge)
-    for name in ("VA", "VB", "VAS", "VBS", "VREF"):
-        y = track_y[name]
-        block.pin(name, "Metal2", left_end - 0.15, y - 0.15, left_end + 0.6, y + 0.15)
-    vdd_y = my - ring_top - 0.5
-    block.pin("VDD", "Metal1", rx + 20.0, vdd_y - 0.3, rx + 24.0, vdd_y + 0.3)
-    block.pin("VSS", "Metal1", hl + 20.0, hb + 0.2, hl + 24.0, hb + 0.8)
+    ports(block, world, (rx, my, ring_top, hl, hb, left_end), gaps, outputs, track_y,
+          ("VA", "VB", "VAS", "VBS", "VREF"))
 
     block.write(output)
 

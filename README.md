@@ -4,6 +4,8 @@ galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain
 
 In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit, and every leaf schematic is drawn with wires (doc/schematics.md). The self-test is built: the sequencer gvw_seq in SystemVerilog runs in ngspice through d_cosim from its Verilator build, steps the comparator across two test taps with the system held in reset, and puts VREF on ATB through the T-switch gvw_atb. A Python model of the threshold (doc/model.md) takes its parameters and its spread from block simulations at each corner. The datasheet is doc/datasheet.md. The threshold holds the window in every mismatch sample at every corner, and the fast corner's threshold now sits within 0.3 mV of the typical corner's at every temperature. Its spread at the fast corner, 10.60 mV, is still over the 10 mV that our own rows allow, and the supply current at the fast corner's own 1.32 V and 85 C is 4.21 uA against 4 uA (signoff/pending).
 
+This revision adds galvoltwatch_ret, the same monitor for a 0.9 V always-on retention domain (0.855 to 0.99 V), with its own reference core, start-up block, divider and test-bus switch, its reference core drawn and signed off like galvoltwatch's, and its own configuration, which runs the same whole-circuit decks on its top level. Both top levels now carry 20 pF of supply decoupling, which an integrator's reset-synchroniser testbench needed at the slow corner, and gvw_rst now holds RST_N under 5% of VDD on supply edges from 0 V down to 20 ns at the slow corner, the one corner run through every edge with the fix (doc/client_testbench.md).
+
 ## Block diagram
 
 ```
@@ -66,30 +68,30 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 | Rising threshold, code 4 | at most 1.13 V | 1.0748 V | 1.0799 V | 1.0742 V | extracted | threshold, -40/27/85 C |
 | Hysteresis, code 4 | 20 to 40 mV | 28.6 to 28.9 mV | 29.3 to 30.4 mV | 26.5 to 28.1 mV | extracted | threshold, -40/27/85 C |
 | Hysteresis, codes 0, 4 and 7 (own row) | 20 to 40 mV | 24.9 to 31.6 mV | 26.5 to 33.2 mV | 23.0 to 29.5 mV | extracted | trim_hyst |
-| Assert time, 1.2 to 0.95 V in 1 us | at most 2 us | 1.18 us | 1.20 us | 1.18 us | extracted | brownout |
-| Release delay, 10 mV/us crossing | 10 to 40 us | 16.37 us | 20.30 us | 13.29 us | extracted | release |
-| Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 27.76 us | 37.88 us | 22.43 us | extracted | release_step |
-| Release delay, 3 ms ramp (own row) | 11 to 39 us | 16.44 us | 20.45 us | 13.24 us | extracted | release_ramp |
-| Release delay, supply just above the rising threshold (own row) | 11 to 39 us | 16.45 us | 20.45 us | 13.24 us | extracted | release_hold |
-| RST_N during the 0 to 1.32 V ramp | at most 10% of VDD | 0.193% | 0.163% | 0.216% | extracted | powerup |
+| Assert time, 1.2 to 0.95 V in 1 us | at most 2 us | 1.20 us | 1.22 us | 1.20 us | extracted | brownout |
+| Release delay, 10 mV/us crossing | 10 to 40 us | 16.38 us | 20.32 us | 13.30 us | extracted | release |
+| Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 27.77 us | 37.90 us | 22.44 us | extracted | release_step |
+| Release delay, 3 ms ramp (own row) | 11 to 39 us | 16.46 us | 20.47 us | 13.26 us | extracted | release_ramp |
+| Release delay, supply just above the rising threshold (own row) | 11 to 39 us | 16.47 us | 20.47 us | 13.26 us | extracted | release_hold |
+| RST_N during the 0 to 1.32 V ramp | at most 10% of VDD | 0.035% | 0.028% | 0.047% | extracted | powerup |
 | Supply current, 1.2 V, 27 C | at most 4 uA | 2.59 uA | 2.05 uA | 3.49 uA | extracted | supply |
 | Supply current at the corner's own supply and temperature (own row) | at most 4 uA | 2.59 uA | 1.76 uA | **4.21 uA** | extracted | supply |
 | Whole cycle, events right | 5 of 5 | 5 | 5 | 5 | extracted | cycle |
 | Reference loop phase margin | at least 45 deg | 61.7 deg | 50.9 deg | 69.4 deg | extracted | refloop |
 | Reference settling after a 1 us step | at most 20 us | 13.9 us | 19.1 us | 14.9 us | extracted | startup |
-| Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0219 to 1.0667 V | 1.0248 to 1.0649 V | 1.0202 to 1.0697 V | extracted | threshold |
-| Its sigma (own row) | at most 10 mV | 9.99 mV | 9.68 mV | **10.60 mV** | extracted | threshold |
-| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.210% | 0.170% | 0.223% | extracted | powerup |
+| Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0317 to 1.0696 V | 1.0322 to 1.0689 V | 1.0314 to 1.0719 V | extracted | threshold |
+| Its sigma (own row) | at most 10 mV | 9.51 mV | 8.98 mV | **10.24 mV** | extracted | threshold |
+| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.037% | 0.029% | 0.048% | extracted | powerup |
 | Reference change, 1.2 to 0.95 V supply, -40 C | at most 3 mV | | 0.59 mV | | extracted | headroom |
 | Comparator trip change, 1.2 to 0.95 V supply, -40 C | at most 2 mV | | 0.015 mV | | extracted | headroom |
 | Lowest supply with VREF within 3 mV (own row) | at most 0.92 V | | 0.894 V | | extracted | vddmin |
-| RST_N in 100 us dwells at 0.60 to 0.95 V (own row) | at most 10% of VDD | 0.133% | 0.130% | 0.016% | extracted | dwell |
+| RST_N in 100 us dwells at 0.60 to 0.95 V (own row) | at most 10% of VDD | 0.025% | 0.024% | 0.016% | extracted | dwell |
 | Reset latch, 5 ns comparator pulses (own row) | 4 of 4 | 4 | 4 | 4 | extracted | latch |
 | Top of the reference's low-supply state (own row) | at most 1.00 V | none | 0.904 V | none | extracted | lowlatch |
 | Time in that state, supply inside 1.14 to 1.32 V (own row) | 0 us | 0 | 0 | 0 | extracted | latch_paths |
 | Self-test, CLK cycles from ST to PASS | at most 64 | 26.5 | 26.5 | 26.5 | extracted, RTL | selftest |
-| ATB against VREF before the test, 2 pF on ATB (own row) | at most 1 mV | 0.002 mV | 0.118 mV | 0.007 mV | extracted | selftest |
-| RST_N during a passing self-test (own row) | at most 0.1 V | 0.1 mV | 0.1 mV | 0.3 mV | extracted | selftest |
+| ATB against VREF before the test, 2 pF on ATB (own row) | at most 1 mV | 0.002 mV | 0.118 mV | 0.008 mV | extracted | selftest |
+| RST_N during a passing self-test (own row) | at most 0.1 V | 0.03 mV | 0.02 mV | 0.15 mV | extracted | selftest |
 | Fall to 0.95 V during a self-test: held, then a full delay (own row) | 1 | 1 (17.1 us) | 1 (21.4 us) | 1 (13.6 us) | extracted | selftest |
 | FAIL with the comparator's output held high (own row) | 1 | 1 | 1 | 1 | extracted | selftest |
 | Model against the whole circuit | at most 10 mV | 3.36 mV | 3.72 mV | 3.07 mV | model | model |
@@ -101,7 +103,7 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 | Sequencer route violations, worst setup and hold slack, derate | 0, over 0 ns, 5% | 0, 798.96 ns, 0.127 ns, 5% | | | flow | flow |
 | LU.b and wide-metal spacing counts, three layouts (own rows) | 0 | 0 | | | layout | rules |
 
-Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 4662946 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst. Of the four planted faults, three are caught: R1 drawn short (model_threshold, 1.112 to 1.145 V at the three corners), the early ATB_EN (logic_bench) and the timer capacitor (release_delay). The R3 fault moves the model to 0.947 and 0.946 V at slow and fast, but at tt the model bench stops under it, on NaN in the extracted units' thermal nodes (signoff/pending, review case R33).
+Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 7edc3a8 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst. Of the four planted faults, three are caught in that run: R1 drawn short (model_threshold), the early ATB_EN (logic_bench) and the timer capacitor (release_delay). In the CI run of commit 4662946 the R1 fault moved the model to 1.112 to 1.145 V, and the R3 fault to 0.947 and 0.946 V at slow and fast, but at tt the model bench stops under the R3 fault, on NaN in the extracted units' thermal nodes (signoff/pending, review case R33). Against that run, RST_N during the ramp, the dwells and the self-test is 75 to 84% lower, with this revision's capacitors in gvw_rst, the threshold's sigma is 9.51, 8.98 and 10.24 mV (from 9.99, 9.68 and 10.60 mV), and every other figure of the table moved by under 3%.
 
 Each drawn block also has a configuration of its own, which passes DRC (the kit's KLayout deck), LVS (Magic and netgen) and one row on the extracted block alone, in the same CI run:
 
@@ -117,6 +119,58 @@ The mismatch split of doc/offset_budget.md and the block benches of doc/block_be
 
 The plot shows the cycle bench at the typical corner (doc/plot_cycle.py, run by `make plots` on the cycle bench's waveforms from a whole sign-off run): the 0 to 1.32 V ramp in 50 us, release, the fall to 0.95 V at 120 us, recovery and the power-down from 185 us. CMP_OK reads high for a while at the start of the ramp, when the starved reference is still below the tap, and REF_OK holds the reset through it.
 
+## galvoltwatch_ret, the 0.9 V retention variant
+
+galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain, 0.855 to 0.99 V in operation, with the same pins, sequencer, self-test and model. It holds RST_N low below a falling threshold of 0.79 V (trim code 4, about 10.5 mV a code) and releases it about 18 us after the supply has risen above a rising threshold about 20 mV higher. Its top level is spice/galvoltwatch_ret.spice, and its configuration signoff/galvoltwatch_ret.toml runs galvoltwatch's whole-circuit decks on it through copies that benches/retarget.py makes with its top level (`make netlist`).
+
+| Block | In galvoltwatch_ret | Why |
+|---|---|---|
+| gvw_ref_core_ret | the same 32:256 array of Nx = 2 units at half the current; M1 to M3 as single 54/10 um devices; R2A and R2B of 36 units with the OTA's taps VAS and VBS 27 units up (a = 0.75), bypassed by 2 pF each; M3 into a 21-unit R3 string whose top sits at VA's level, VREF 0.40 V at its tap; CVG 2.4 pF | headroom at 0.72 V, slow, -40 C, and the loop's phase margin |
+| gvw_startup_ret | RX twice R2 (36 units of 324.5 um), QX and QY of Nx = 2, the VG copies scaled to M1's width | REF_OK must rise at half the core current |
+| gvw_divider_ret | code 4 at 0.79 V, 10.5 mV a code, R_HYS for 6.4 mV, test taps for the lower supply, 2/0.5 um mux devices | threshold and the tap's lag at 0.8 V |
+| gvw_atb_ret | 0.5/0.5 um pass devices | galvoltwatch's switch is 26 MOhm on at slow, 0.72 V |
+| gvw_ota, gvw_cmp, gvw_timer, gvw_rst | reused | their block benches hold from 0.72 to 0.99 V at the three corners (doc/block_reuse.md) |
+| gvw_seq | the same RTL, with bridges and buffers on the 0.9 V supply | |
+
+### Results of galvoltwatch_ret
+
+| Figure | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Falling threshold, code 4 | 0.755 to 0.825 V | 0.7910 to 0.7930 V | 0.7899 to 0.7937 V | 0.7929 to 0.7993 V | extracted core | threshold, -40/27/85 C |
+| Rising threshold, code 4 | at most 0.85 V | 0.8104 to 0.8118 V | 0.8132 to 0.8147 V | 0.8103 to 0.8152 V | extracted core | threshold, -40/27/85 C |
+| Hysteresis, code 4 | 15 to 25 mV | 18.6 to 19.4 mV | 21.0 to 24.0 mV | 15.9 to 17.4 mV | extracted core | threshold, -40/27/85 C |
+| Hysteresis, codes 0, 4 and 7 (own row) | 15 to 25 mV | 16.1 to 20.5 mV | 19.3 to 20.7 mV | 15.7 to 21.9 mV | extracted core | trim_hyst |
+| Assert time, 0.9 to 0.72 V in 1 us | at most 2 us | 1.42 us | 1.53 us | 1.36 us | extracted core | brownout |
+| Release delay, 10 mV/us crossing | 10 to 40 us | 18.46 us | 28.69 us | 13.29 us | extracted core | release |
+| Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 34.55 us | **52.99 us** | 23.23 us | extracted core | release_step |
+| Release delay, 3 ms ramp (own row) | 11 to 39 us | 17.87 us | 23.53 us | 13.32 us | extracted core | release_ramp |
+| Release delay, supply just above the rising threshold (own row) | 11 to 39 us | 17.85 us | 24.60 us | 13.33 us | extracted core | release_hold |
+| RST_N during the 0 to 0.99 V ramp | at most 10% of VDD | 0.031% | **no figure** | 0.040% | extracted core | powerup |
+| Supply current, 0.9 V, 27 C | at most 2 uA | 1.22 uA | 0.97 uA | 1.65 uA | extracted core | supply |
+| Whole cycle, events right | 5 of 5 | 5 | 5 | 5 | extracted core | cycle |
+| Reference loop phase margin | at least 45 deg | 57.1 deg | 51.3 deg | 61.8 deg | extracted core | refloop |
+| Reference settling after a 1 us step | at most 20 us | **34.3 us** | **46.1 us** | **28.2 us** | extracted core | startup |
+| Falling threshold, 30 mismatch samples | 0.755 to 0.825 V | 0.7662 to 0.8155 V | 0.7619 to 0.8129 V | 0.7756 to 0.8199 V | extracted core | threshold |
+| Its sigma (own row) | at most 7 mV | **11.35 mV** | **11.57 mV** | **10.81 mV** | extracted core | threshold |
+| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.029 to 0.032% | **no figure** | 0.039 to 0.041% | extracted core | powerup |
+| Reference change, 0.9 to 0.72 V supply, -40 C | at most 3 mV |  | 1.25 mV |  | extracted core | headroom |
+| Comparator trip change, 0.9 to 0.72 V supply, -40 C | at most 2 mV |  | 0.035 mV |  | extracted core | headroom |
+| RST_N in 100 us dwells at 0.63 to 1.0 of the floor (own row) | at most 10% of VDD | 0.020% | 0.024% | 0.023% | extracted core | dwell |
+| Short RST_N pulses after grazing dips (own row) | 0 | 0 |  |  | extracted core | graze |
+| Reset after a 2 us dip to 0.770 and 0.776 V (own row) | 1 | 1 and **0** |  |  | extracted core | graze |
+| Reset latch, 5 ns comparator pulses (own row) | 4 of 4 | 4 | 4 | 4 | extracted core | latch |
+| Self-test, CLK cycles from ST to PASS | at most 64 | 26.5 | 26.5 | 26.5 | extracted core | selftest |
+| Model against the whole circuit | at most 10 mV | 5.91 mV | 6.20 mV | 5.22 mV | model | model |
+| Model's falling threshold (own row) | 0.755 to 0.825 V | 0.7990 V | 0.7984 V | 0.8045 V | model | model |
+| Threshold noise, an estimate from .noise (stretch) | at most 1 mV | **1.12 mV** | **1.16 mV** | **1.07 mV** | model | model |
+| Model yield in the window (stretch) | at least 99.9% | **99.648%** | **99.589%** | **98.474%** | model | model |
+
+The figures come from the CI run of commit 7edc3a8 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch_ret.toml`), at the variant's corners: tt (0.9 V, 27 C), slow (ss, 0.855 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 0.99 V, 85 C, the best-case ones). "extracted core" means gvw_ref_core_ret, gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks from their schematics. Figures in bold are missed. The missed rows stand in signoff/pending, except the two stretch rows, which gate nothing, and the power-up bench's missing slow-corner figures, whose deck is mended (below). The variant's reference settles more slowly than galvoltwatch's, so the threshold, trim and headroom benches hold the supply for the start-up allowance that its top level gives (ref_settle, 70 us) before they measure. Its review cases V1 to V5 and the runs that cover them are in doc/design_review.rst.
+
+The drawn core's own configuration, signoff/gvw_ref_core_ret.toml, passes DRC, LVS and its row on the extracted block alone in the same CI run (SIGNOFF PASS), with an area of 89,282 um2 (378.8 x 235.7 um).
+
+At the slow corner the power-up bench gave no figure in that run: the variant's release there comes after the bench's 80 us end. The deck now runs to 60 us plus the top level's start-up allowance (80 us for galvoltwatch, as before). On one run at the slow corner (`signoff sim`, build/lead_pu, after commit 7edc3a8) the variant releases at 86.8 us with RST_N at most 0.022% of VDD, and galvoltwatch's figure is unchanged; the mismatch samples and CI were not run again. The release after a 1 us step takes 53 us at the slow corner against 39 us, because the release delay follows the reference's 46 us settling.
+
 ## Running it
 
 Two commands do all the set-up and run on a fresh machine with the tools below:
@@ -130,20 +184,21 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 | Command | What it does |
 |---|---|
-| `make gds` | draws the three blocks from layout/ into build/gds/ |
-| `make signoff` | runs the whole sign-off of the circuit |
-| `signoff run signoff/gvw_ref_core.toml` (likewise gvw_ota, gvw_cmp) | DRC, LVS, extraction and the block's own row |
-| `make rules` | the project's count of LU.b and the wide-metal spacing on the three layouts |
+| `make gds` | draws the four blocks (galvoltwatch's three and gvw_ref_core_ret) from layout/ into build/gds/ |
+| `make signoff` | runs the whole sign-off of both configurations, galvoltwatch and galvoltwatch_ret |
+| `signoff run signoff/gvw_ref_core.toml` (likewise gvw_ota, gvw_cmp, gvw_ref_core_ret) | DRC, LVS, extraction and the block's own row |
+| `make rules` | the project's count of LU.b and the wide-metal spacing on the four layouts |
 | `make pictures` | the layout pictures in doc/ |
 | `make blocks` | the block benches at the three corners (doc/block_benches.md) |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, for both configurations (doc/crossings.md) |
 | `make split` | the reference's threshold spread split by device group, at the typical corner |
 | `make budget` | the Pelgrom offset budget |
 | `make plots` | the datasheet's plots, from the run folders of `make signoff` and a run of the dip bench |
+| `make client` | an integrator's reset synchroniser on RST_N through power-up, brown-out and supply edges, at the three corners of both configurations (doc/client_testbench.md) |
 | `make schematics` | the PNG pictures of every leaf schematic in doc/schematics (needs rsvg-convert, from Debian's librsvg2-bin) |
 | `make compare REV=...` | netgen's match of every leaf's netlist against the same schematics at an earlier revision |
 
-CI (`.ci/run`) installs what it uses, runs the two commands above on its clean checkout, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. Its wall time on this machine's 8 cores was 3109 s (CI run of commit 4662946), over the 30 minutes it should take, which stands in signoff/pending. The circuit's configuration took 2808 s of it (2567 s for its rows, with 335 core-minutes in its benches, and 242 s for its four planted faults), the set-up with `make cycle` and `make test` about 260 s, and the three drawn blocks' configurations about 40 s together, by the times their items print. The CI run of commit cc5bf79, which changed only documents, gave the same figures in 3090 s, with the verdicts SIGNOFF OPEN for the circuit and SIGNOFF PASS for the three drawn blocks.
+CI (`.ci/run`) installs what it uses, runs the two commands above on its clean checkout, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. The CI run of commit 7edc3a8 took 7188 s and exited 1: SIGNOFF OPEN for galvoltwatch, SIGNOFF FAIL for galvoltwatch_ret (the power-up bench's missing slow-corner figures and release_step, both taken up since), and SIGNOFF PASS for gvw_cmp, gvw_ota, gvw_ref_core and gvw_ref_core_ret. galvoltwatch's configuration took 3335 s for its rows with 437 core-minutes in its benches, and galvoltwatch_ret's 3092 s with 393 core-minutes; other simulations shared the machine during its first hour, so these run high. In the CI run of commit 4662946, before the variant, the wall time on this machine's 8 cores was 3109 s. Both are over the 30 minutes CI should take, which stands in signoff/pending. The circuit's configuration took 2808 s of it (2567 s for its rows, with 335 core-minutes in its benches, and 242 s for its four planted faults), the set-up with `make cycle` and `make test` about 260 s, and the three drawn blocks' configurations about 40 s together, by the times their items print. The CI run of commit cc5bf79, which changed only documents, gave the same figures in 3090 s, with the verdicts SIGNOFF OPEN for the circuit and SIGNOFF PASS for the three drawn blocks.
 
 | Bench | Runs | Core-minutes | Wall minutes |
 |---|---|---|---|
@@ -220,6 +275,7 @@ Each drawn block is a KLayout script under layout/ that places the kit's PCells 
 | gvw_ref_core | 247.8 x 223.0 um | 16 x 18 npn13G2 grid with the 32 Q1 units in its centre, a ring of dummy units and two contacted substrate strips; M1 to M3 as a 3 x 3 Latin square with dummies; R2A and R2B interleaved unit by unit about R1, with dummy strips |
 | gvw_ota | 118.2 x 28.2 um | input pair in one row A B B A A B B A with dummies, PMOS loads A B B A in one NWell |
 | gvw_cmp | 44.5 x 20.5 um | input pair fingers A B B A with dummy gates, PMOS mirror on a shared source |
+| gvw_ref_core_ret | 378.8 x 235.7 um | the same 16 x 18 grid of Nx = 2 units with Q1 in its centre, dummies and tie strips; M2, M1 and M3 one row each with M1 in the middle and a dummy finger at each end; R2A and R2B interleaved unit by unit about R1, R3's string split over both sides, dummy strips at both ends; CTA, CTB, CVA and CREF over the array |
 
 ![gvw_ref_core](doc/layout_gvw_ref_core.png)
 
@@ -227,19 +283,21 @@ Each drawn block is a KLayout script under layout/ that places the kit's PCells 
 
 ![gvw_cmp](doc/layout_gvw_cmp.png)
 
+![gvw_ref_core_ret](doc/layout_gvw_ref_core_ret.png)
+
 ## Repository
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf blocks, drawn with wires; gvw_hbt_array, gvw_divider, gvw_timer, gvw_rst and gvw_atb are typed out by the scripts beside them, and compare_netlists.sh matches the netlists against an earlier revision |
-| layout/ | the three drawn blocks' KLayout scripts and the rule script |
-| spice/galvoltwatch.spice | hand-written top level, with the sequencer in d_cosim |
+| layout/ | the four drawn blocks' KLayout scripts (gvw_ref_core_ret's reuses gvw_ref_core's drawing functions) and the rule script |
+| spice/galvoltwatch.spice, spice/galvoltwatch_ret.spice | hand-written top levels of both configurations, with the sequencer in d_cosim |
 | rtl/ | gvw_seq, the self-test sequencer |
 | verif/ | the sequencer's Verilator bench and Icarus reset test |
 | flow/ | the sequencer through OpenROAD-flow-scripts |
-| benches/ | ngspice decks, one a bench, and the model bench's deck templates |
-| signoff/ | sign-off configurations (the circuit and the three drawn blocks), locked limits (copied by `make lock`) and the pending list |
-| crossings/ | the configuration of `make crossings`, outside CI |
+| benches/ | ngspice decks, one a bench, and the model bench's deck templates; benches/ret/ holds the variant's block decks, and benches/retarget.py copies the whole-circuit decks for it |
+| signoff/ | sign-off configurations (both circuits and the four drawn blocks), locked limits (copied by `make lock`) and the pending list |
+| crossings/ | the configurations of `make crossings`, outside CI |
 | model/ | the threshold model and its bench, the Pelgrom offset budget and the simulated split of the spread |
 | tests/ | pytest tests of the Python code and their inputs; tests/faults/ holds the planted faults |
 | doc/ | the datasheet, engineering notes, the plot scripts and the schematic pictures (doc/schematics.md) |

@@ -39,7 +39,7 @@ At the slow corner and -40 C the synchroniser's output reads 60 to 64% of VDD on
 
 Without supply decoupling in the monitor, client_reset stopped at the slow corner with "Timestep too small" in an npn13G2 unit of gvw_ref_core's Q8 array at 103.1 us, after the release (at 71.95 us) and before the brown-out, with only the clock switching. This is the failure the integrator reported. The clock's buffer and flops load VDD through the bench's 10 Ohm source, and at the short steps that follow each clock breakpoint the Q8 units fail their current convergence test. A 20 pF MIM capacitor across VDD in the top level of both configurations removes the stop in every case tried so far (failure note on the client reset bench's timestep stop). Up to the stop, without the capacitor, the synchroniser's output stayed under 0.04% of VDD from VDD = 0.5 V until the release and rose 1.30 clocks after it.
 
-At the slow corner the bench takes more than the 30 minutes that signoff allows a bench, so `signoff sim` stops it before the end, and `make client` reports it as failed. The figures of the whole bench with the capacitor are not available yet at any corner.
+At the slow corner the bench takes more than the 30 minutes that signoff allows a run by default, so both client benches now allow 120 minutes (`minutes = 120` in both configurations). The figures of the whole bench with the capacitor are not available yet at any corner.
 
 ## Runs
 
@@ -50,3 +50,15 @@ Every figure comes from `signoff sim signoff/galvoltwatch.toml` runs of the name
 | build/helper_client/edge_tt | client_edge, tt, with a full-swing clock into the buffer | before the fix |
 | build/helper_client/edge_fix_slow | client_edge, slow | with the fix |
 | build/helper_client/reset_slow2 | client_reset, slow | before the fix |
+
+The runs with the supply capacitor use the same command on the same tree. Each was stopped before its end, so none gives figures yet:
+
+| Run folder | Bench, corner | Result |
+|---|---|---|
+| build/helper_client2/fix_slow | client_reset, slow | no stop reported, ended by signoff's 30-minute limit |
+| build/helper_client2/fix_reset_ttfast | client_reset, tt and fast | tt ran its 30 minutes and was ended by the limit, fast was stopped by hand after 1 minute |
+| build/helper_client2/fix_slow_direct | client_reset, slow, the deck of fix_slow, run with ngspice outside signoff and no time limit | ended without figures |
+
+## Status of this revision
+
+No run of client_reset with the supply capacitor has reached its end yet. The bench's entries now allow it 120 minutes a run (`minutes = 120`). Six runs of `make client`'s reset case (tt, slow and fast of both configurations, build/client/, on commit 7edc3a8 with the capacitor and the 120-minute allowance of the working tree) were started at the lowest priority beside the CI run and were stopped after an hour, still in their transients with no stop reported; The client_edge figures of galvoltwatch_ret and of galvoltwatch's fast corner with the fixed gvw_rst have not been run either, so the datasheet states the shortest edge only for the corners above.

@@ -6,7 +6,7 @@ galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain
 
 - Falling threshold 1.045 V at trim code 4, trimmable in eight codes of about 14 mV.
 - About 30 mV of hysteresis, and a release delay of 13 to 21 us after the supply crosses the rising threshold (22 to 38 us after a 1 us step from 0 V, while the reference settles).
-- RST_N held under 0.3% of VDD from VDD = 0.5 V on a 50 us ramp.
+- RST_N held under 0.05% of VDD from VDD = 0.5 V on a 50 us ramp.
 - 2.6 uA at 1.2 V and 27 C, and at most 4.2 uA over the operating range, with no clock needed outside the self-test.
 - Self-test with PASS or FAIL 27 cycles after ST, and VREF on ATB for a tester.
 
@@ -51,27 +51,27 @@ galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain
 
 ## Electrical characteristics
 
-Each figure is over the three corners of the specification: tt (typical models, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 1.32 V, 85 C, best-case ones), and over the conditions named. Min and max are the extremes over those corners, and typ is the tt figure. The source column says where a figure comes from: ext. for the whole circuit with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics; sch. for a block's schematic bench; model for the threshold model; flow for the OpenROAD flow; RTL for the logic benches. Every figure comes from the CI run of commit 4662946 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), except the test-bus switch's rows marked design run, which come from `signoff sim` of its block bench at the three corners on the switch as committed in d3b6c6b.
+Each figure is over the three corners of the specification: tt (typical models, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 1.32 V, 85 C, best-case ones), and over the conditions named. Min and max are the extremes over those corners, and typ is the tt figure. The source column says where a figure comes from: ext. for the whole circuit with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics; sch. for a block's schematic bench; model for the threshold model; flow for the OpenROAD flow; RTL for the logic benches. Every figure comes from the CI run of commit 7edc3a8 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), except the test-bus switch's rows marked design run, which come from `signoff sim` of its block bench at the three corners on the switch as committed in d3b6c6b.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Falling threshold | code 4, -40, 27 and 85 C at each corner | 1.0456 | 1.0456 | 1.0505 | V | ext. | threshold |
-| Falling threshold, mismatch | code 4, 30 samples a corner | 1.0202 | | 1.0697 | V | ext. | threshold |
-| Falling threshold sigma | 30 samples a corner | 9.68 | 9.99 | 10.60 | mV | ext. | threshold |
+| Falling threshold, mismatch | code 4, 30 samples a corner | 1.0314 | | 1.0719 | V | ext. | threshold |
+| Falling threshold sigma | 30 samples a corner | 8.98 | 9.51 | 10.24 | mV | ext. | threshold |
 | Rising threshold | code 4, -40, 27 and 85 C | 1.0723 | 1.0742 | 1.0799 | V | ext. | threshold |
 | Hysteresis | code 4, -40, 27 and 85 C | 26.5 | 28.6 | 30.4 | mV | ext. | threshold |
 | Hysteresis | codes 0, 4 and 7 | 23.0 | | 33.2 | mV | ext. | trim_hyst |
 | Falling threshold, code 0 | | 0.9897 | 0.9897 | 0.9912 | V | ext. | trim_hyst |
 | Falling threshold, code 7 | | 1.0874 | 1.0874 | 1.0892 | V | ext. | trim_hyst |
-| Assert time | 1.2 to 0.95 V in 1 us, to RST_N at 10% of VDD | 1.18 | 1.18 | 1.20 | us | ext. | brownout |
+| Assert time | 1.2 to 0.95 V in 1 us, to RST_N at 10% of VDD | 1.20 | 1.20 | 1.22 | us | ext. | brownout |
 | VREF move during that fall | | 8.0 | 9.3 | 12.2 | mV | ext. | brownout |
-| Release delay | supply crossing the rising threshold at 10 mV/us | 13.29 | 16.37 | 20.30 | us | ext. | release |
-| Release delay | 1 us step from 0 V, from 1.075 V | 22.43 | 27.76 | 37.88 | us | ext. | release_step |
-| Release delay | 0 to 1.32 V in 3 ms | 13.24 | 16.44 | 20.45 | us | ext. | release_ramp |
-| Release delay | 1 mV/us, within 40 mV of the rising threshold | 13.24 | 16.45 | 20.45 | us | ext. | release_hold |
-| Release delay after a 0 to 1.32 V ramp in 50 us | 30 samples a corner | 12.85 | 16.23 | 21.26 | us | ext. | powerup |
-| RST_N during power-up | 0 to 1.32 V in 50 us, from VDD = 0.5 V, 30 samples a corner | | 0.19 | 0.22 | % of VDD | ext. | powerup |
-| RST_N while VDD dwells 100 us at 0.60 to 0.95 V | | | 0.133 | 0.133 | % of VDD | ext. | dwell |
+| Release delay | supply crossing the rising threshold at 10 mV/us | 13.30 | 16.38 | 20.32 | us | ext. | release |
+| Release delay | 1 us step from 0 V, from 1.075 V | 22.44 | 27.77 | 37.90 | us | ext. | release_step |
+| Release delay | 0 to 1.32 V in 3 ms | 13.26 | 16.46 | 20.47 | us | ext. | release_ramp |
+| Release delay | 1 mV/us, within 40 mV of the rising threshold | 13.26 | 16.47 | 20.47 | us | ext. | release_hold |
+| Release delay after a 0 to 1.32 V ramp in 50 us | 30 samples a corner | 12.94 | 16.24 | 21.10 | us | ext. | powerup |
+| RST_N during power-up | 0 to 1.32 V in 50 us, from VDD = 0.5 V, 30 samples a corner | | 0.035 | 0.048 | % of VDD | ext. | powerup |
+| RST_N while VDD dwells 100 us at 0.60 to 0.95 V | | | 0.025 | 0.025 | % of VDD | ext. | dwell |
 | Supply current | after release, 1.2 V and 27 C at each corner's process | 2.05 | 2.59 | 3.49 | uA | ext. | supply |
 | Supply current | after release, at each corner's own supply and temperature: 1.14 V and -40 C (slow), 1.2 V and 27 C (tt), 1.32 V and 85 C (fast) | 1.76 | 2.59 | 4.21 | uA | ext. | supply |
 | VREF | settled | 0.5012 | 0.5015 | 0.5024 | V | ext. | startup |
@@ -85,7 +85,7 @@ Each figure is over the three corners of the specification: tt (typical models, 
 | Model yield in 1.00 to 1.09 V | 100,000 draws a corner | 99.999 | 99.999 | 99.999 | % | model | model |
 | Self-test, ST to PASS | 1 MHz CLK | | 26.5 | 26.5 | cycles | ext. and RTL | selftest |
 | ATB against VREF before the test | 2 pF on ATB, ST held 100 us | | 0.002 | 0.118 | mV | ext. | selftest |
-| Release after the self-test | from TEST_HOLD's fall | 13.29 | 16.48 | 20.47 | us | ext. | selftest |
+| Release after the self-test | from TEST_HOLD's fall | 13.30 | 16.50 | 20.49 | us | ext. | selftest |
 | Test-bus switch on-resistance | VREF at 0.5 V | 11.6 | 28.9 | 143.6 | kOhm | sch., design run | atb_switch |
 | Test-bus switch leakage into VREF | off, pad at either rail | | 0.41 | 43 | pA | sch., design run | atb_switch |
 | Test-bus switch leakage into VREF | on | | 0.46 | 48 | pA | sch., design run | atb_switch |
@@ -170,7 +170,8 @@ The sequencer's core is set by the platform's power grid, whose top-metal straps
 
 ## Known limits
 
-- The falling threshold's spread is 9.68 to 10.60 mV (sigma of 30 mismatch samples a corner), over the 10 mV that our own budget allows at the fast corner, though every sample lies inside the 1.00 to 1.09 V window and the fast corner's mean is within 0.2 mV of the typical corner's. The model's Monte Carlo yield is 99.999% at every corner.
+- Supply edges: switched on from 0 V, RST_N stays under 10% of VDD from VDD = 0.5 V on edges of 20 ns and longer at the slow corner (4.62% at 20 ns, 0.24% at 2 us; client_edge bench, doc/client_testbench.md). At the typical corner a 20 ns edge gave 6.1% in a run of the same deck outside signoff. The fast corner and galvoltwatch_ret have not been run through the edges with this revision's gvw_rst, so 20 ns is stated for the slow corner only. The synchroniser of the kit's flops behind RST_N reads 60 to 64% of VDD on every edge at the slow corner and -40 C, whatever RST_N does, because its flops cannot be cleared at 0.5 V.
+- The falling threshold's spread is 8.98 to 10.24 mV (sigma of 30 mismatch samples a corner), over the 10 mV that our own budget allows at the fast corner, though every sample lies inside the 1.00 to 1.09 V window and the fast corner's mean is within 0.4 mV of the typical corner's. The model's Monte Carlo yield is 99.999% at every corner.
 - The supply current after release reaches 4.21 uA at the fast corner's own 1.32 V and 85 C, over the 4 uA of the typical and locked figure at 1.2 V and 27 C. A supply budget must allow for it.
 - During a 1 us fall from 1.2 to 0.95 V VREF moves by 8.0 to 12.2 mV, against the 5 mV of our brown-out budget. The assert time is met.
 - A dip of 0.2 us at its bottom gave no reset at bottoms of 0.90 V and above and a full reset at 0.70 V (the bottoms between were not run; dip plot). The comparator's response time at these overdrives was not measured on its own. Dips of 2 and 10 us at bottoms of 1.03 V and below gave a full reset in that run.
@@ -180,3 +181,74 @@ The sequencer's core is set by the platform's power grid, whose top-metal straps
 - ATB follows VREF only while ST is held; with 2 pF, ST must stay high for 100 us or more.
 - Only the reference core, the OTA and the comparator are drawn, and their extraction holds wiring capacitance, not resistance. The other blocks are simulated from their schematics with estimated wire loads.
 - The sequencer's layout from the flow has no DRC or LVS run of its own (the flow's LVS target fails as installed).
+
+## galvoltwatch_ret
+
+galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain. Its pins, self-test and sequencer are galvoltwatch's, and the pin table above holds for it with the supply of the table below. Its reference core runs at half galvoltwatch's current on the same 32:256 array of Nx = 2 units, its OTA reads VA and VB through taps a quarter of the way down R2, and M3 drives an R3 string whose top sits at VA's level, so the reference stays in regulation down to 0.72 V at the slow corner and -40 C.
+
+### Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD in operation | 0.855 | 0.90 | 0.99 | V |
+| Temperature | -40 | 27 | 85 | C |
+| CLK frequency, during a self-test | | 1 | | MHz |
+
+### Electrical characteristics
+
+The corners are tt (typical models, 0.9 V, 27 C), slow (ss, 0.855 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 0.99 V, 85 C, best-case ones). gvw_ref_core_ret, gvw_ota and gvw_cmp are simulated from their extracted layouts and the other blocks from their schematics. Every figure comes from the CI run of commit 7edc3a8 (`signoff run signoff/galvoltwatch_ret.toml`).
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Falling threshold | code 4, -40, 27 and 85 C at each corner | 0.7899 | 0.7929 | 0.7993 | V | ext. | threshold |
+| Falling threshold, mismatch | code 4, 30 samples a corner | 0.7619 |  | 0.8199 | V | ext. | threshold |
+| Falling threshold sigma | 30 samples a corner | 10.81 | 11.35 | 11.57 | mV | ext. | threshold |
+| Rising threshold | code 4, -40, 27 and 85 C | 0.8103 | 0.8115 | 0.8152 | V | ext. | threshold |
+| Hysteresis | code 4, -40, 27 and 85 C, 2 mV/us ramps after a dip to 0.72 V | 15.9 | 18.6 | 24.0 | mV | ext. | threshold |
+| Hysteresis | codes 0, 4 and 7, 2 mV/us ramps from the corner's supply | 15.7 | 18.5 | 21.9 | mV | ext. | trim_hyst |
+| Assert time | 0.9 to 0.72 V in 1 us, to RST_N at 10% of VDD | 1.36 | 1.42 | 1.53 | us | ext. | brownout |
+| Release delay | supply crossing the rising threshold at 10 mV/us | 13.29 | 18.46 | 28.69 | us | ext. | release |
+| Release delay | 1 us step from 0 V, from 0.81 V | 23.23 | 34.55 | 52.99 | us | ext. | release_step |
+| Release delay | 0 to 0.99 V in 3 ms | 13.32 | 17.87 | 23.53 | us | ext. | release_ramp |
+| Release delay | 1 mV/us, within 40 mV of the rising threshold | 13.33 | 17.85 | 24.60 | us | ext. | release_hold |
+| RST_N during power-up | 0 to 0.99 V in 50 us, from VDD = 0.5 V, 30 samples a corner at tt and fast (no figure at slow, see the known limits) | | 0.031 | 0.041 | % of VDD | ext. | powerup |
+| RST_N while VDD dwells 100 us at 0.45 to 0.72 V |  | 0.020 | 0.020 | 0.024 | % of VDD | ext. | dwell |
+| Supply current | after release, 0.9 V and 27 C at each corner's process | 0.97 | 1.22 | 1.65 | uA | ext. | supply |
+| Reference settling | within 1% after a 1 us step from 0 V | 28.2 | 34.3 | 46.1 | us | ext. | startup |
+| Reference loop phase margin |  | 51.3 | 57.1 | 61.8 | deg | ext. | refloop |
+| VREF change, 0.9 to 0.72 V | slow corner, -40 C | 1.25 |  | 1.25 | mV | ext. | headroom |
+| Comparator trip change, 0.9 to 0.72 V | slow corner, -40 C | 0.035 |  | 0.035 | mV | ext. | headroom |
+| Model threshold | code 4 | 0.7984 | 0.7990 | 0.8045 | V | model | model |
+| Model against the whole circuit | same corner | 5.22 | 5.91 | 6.20 | mV | model | model |
+| Threshold noise, an estimate from .noise |  | 1.07 | 1.12 | 1.16 | mV rms | model | model |
+| Model yield in 0.755 to 0.825 V | 100,000 draws a corner | 98.474 | 99.648 | 99.648 | % | model | model |
+| Self-test, ST to PASS | 1 MHz CLK | 26.5 | 26.5 | 26.5 | cycles | ext. | selftest |
+
+The hysteresis depends on how fast the supply moves. On the threshold bench's 2 mV/us ramps, read after a dip to 0.72 V, VREF lags the supply and recovers from the dip, which adds 6 to 12 mV to the 6.4 mV of R_HYS and the comparator's 4 to 6 mV (failure note on the variant's hysteresis). A supply that moves slowly sees about 11 to 12 mV.
+
+### Typical curves
+
+![Thresholds against temperature, galvoltwatch_ret](threshold_temperature_ret.png)
+
+The falling and rising thresholds at code 4 against temperature at the three corners (threshold bench).
+
+![Falling threshold over mismatch, galvoltwatch_ret](threshold_mismatch_ret.png)
+
+The falling threshold of the 30 mismatch samples at each corner, with the 0.755 to 0.825 V window.
+
+### Area
+
+| Block | Size | Area | Source |
+|---|---|---|---|
+| gvw_ref_core_ret | 378.8 x 235.7 um | 89,282 um2 | layout |
+
+gvw_ota and gvw_cmp are galvoltwatch's drawn blocks. The top level of both configurations carries a 20 pF MIM across the supply (115 x 115 um), which no layout holds yet.
+
+### Known limits
+
+- The reference settles within 1% in 28 to 46 us after a 1 us supply step from 0 V, over the 20 us of the specification (the start-up failure note). The threshold is not valid, and RST_N is held, until it has.
+- The hysteresis on slow supply ramps is about 11 to 12 mV, under the 15 to 25 mV that the threshold bench's 2 mV/us ramps after a dip read.
+- A dip of 2 us at 0.776 V, 17 mV below the typical falling threshold, gives no reset; on the dip's fast edges VREF lags the supply and the threshold falls with it.
+- VREF moves by 11.7 to 23.3 mV during a 1 us fall from 0.9 to 0.72 V (brownout bench). The assert time is met.
+- At the slow corner the release after a 1 us step from 0 V takes 53 us, and the power-up bench of the CI run ended before the release and gave no figure there (its deck now runs longer).
+- The falling threshold's spread (sigma of 30 mismatch samples) is over the 7 mV that our own budget sets for the variant.

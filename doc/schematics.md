@@ -1,6 +1,6 @@
 # Leaf schematics
 
-Every leaf block is an xschem schematic drawn with wires: devices are placed by function, with the supply at the top, current flowing down and signal flowing left to right, and labels only on ports and on the few nets that leave the sheet or that a bench probes by name. The reason for each size stands beside its device. gvw_hbt_array, gvw_divider, gvw_timer, gvw_rst and gvw_atb are typed out by the scripts beside them (xschem/hbt_array.py, divider_string.py, release_blocks.py and atb_switch.py), which place the devices and route each net as wires. The other four are drawn by hand.
+Every leaf block is an xschem schematic drawn with wires: devices are placed by function, with the supply at the top, current flowing down and signal flowing left to right, and labels only on ports and on the few nets that leave the sheet or that a bench probes by name. The reason for each size stands beside its device. gvw_hbt_array, gvw_divider, gvw_timer, gvw_rst and gvw_atb are typed out by the scripts beside them (xschem/hbt_array.py, divider_string.py, release_blocks.py and atb_switch.py), which place the devices and route each net as wires. The other four are drawn by hand. galvoltwatch_ret's sheets come the same way: gvw_hbt_array_ret, gvw_divider_ret and gvw_atb_ret from the same scripts (`--variant ret`), gvw_ref_core_ret placed once by a one-off script after galvoltwatch's sheet and kept by hand since, and gvw_startup_ret as a copy of gvw_startup with its own sizes.
 
 `doc/render_schematics.sh` renders each sheet to doc/schematics/CELL.png through xschem's SVG export and rsvg-convert.
 
@@ -15,6 +15,11 @@ Every leaf block is an xschem schematic drawn with wires: devices are placed by 
 | gvw_timer | ![gvw_timer](schematics/gvw_timer.png) |
 | gvw_rst | ![gvw_rst](schematics/gvw_rst.png) |
 | gvw_atb | ![gvw_atb](schematics/gvw_atb.png) |
+| gvw_ref_core_ret | ![gvw_ref_core_ret](schematics/gvw_ref_core_ret.png) |
+| gvw_hbt_array_ret | ![gvw_hbt_array_ret](schematics/gvw_hbt_array_ret.png) |
+| gvw_startup_ret | ![gvw_startup_ret](schematics/gvw_startup_ret.png) |
+| gvw_divider_ret | ![gvw_divider_ret](schematics/gvw_divider_ret.png) |
+| gvw_atb_ret | ![gvw_atb_ret](schematics/gvw_atb_ret.png) |
 
 ## Netlist match of the redraw
 
