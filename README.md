@@ -2,7 +2,7 @@
 
 galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio on IHP SG13G2, designed at transistor level. It holds RST_N low while the supply it runs from is below a falling threshold of 1.045 V (trim code 4), and releases it about 16 us after the supply has risen above a rising threshold about 30 mV higher. A Banba reference on 32 and 256 npn13G2 units and its five-transistor error OTA make VREF = 0.50 V, an rhigh divider with eight trim taps feeds a two-stage comparator, and a reset latch with a starved MIM ramp, compared against an rppd trip level, sets the release delay. It draws 2.7 uA at 1.2 V and 27 C.
 
-In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit, and every leaf schematic is drawn with wires (doc/schematics.md). The self-test is built: the sequencer gvw_seq in SystemVerilog runs in ngspice through d_cosim from its Verilator build, steps the comparator across two test taps with the system held in reset, and puts VREF on ATB through the T-switch gvw_atb. A Python model of the threshold (doc/model.md) takes its parameters and its spread from block simulations at each corner. The datasheet is doc/datasheet.md. The threshold holds the window in every mismatch sample at every corner, and the fast corner's threshold now sits within 0.3 mV of the typical corner's at every temperature. Its spread at the fast corner, 10.60 mV, is still over the 10 mV that our own rows allow, and the supply current at the fast corner's own 1.32 V and 85 C is 4.21 uA against 4 uA (signoff/pending).
+In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit, and every leaf schematic is drawn with wires (doc/schematics.md). The self-test is built: the sequencer gvw_seq in SystemVerilog runs in ngspice through d_cosim from its Verilator build, steps the comparator across two test taps with the system held in reset, and puts VREF on ATB through the T-switch gvw_atb. A Python model of the threshold (doc/model.md) takes its parameters and its spread from block simulations at each corner. The datasheet is doc/datasheet.md. The threshold holds the window in every mismatch sample at every corner, and the fast corner's threshold now sits within 0.3 mV of the typical corner's at every temperature. Its spread at the fast corner, 10.24 mV in the CI run of commit 7edc3a8, is still over the 10 mV that our own rows allow, and the supply current at the fast corner's own 1.32 V and 85 C is 4.21 uA against 4 uA (signoff/pending).
 
 This revision adds galvoltwatch_ret, the same monitor for a 0.9 V always-on retention domain (0.855 to 0.99 V), with its own reference core, start-up block, divider and test-bus switch, its reference core drawn and signed off like galvoltwatch's, and its own configuration, which runs the same whole-circuit decks on its top level. Both top levels now carry 20 pF of supply decoupling, which an integrator's reset-synchroniser testbench needed at the slow corner, and gvw_rst now holds RST_N under 5% of VDD on supply edges from 0 V down to 20 ns at the slow corner, the one corner run through every edge with the fix (doc/client_testbench.md).
 
@@ -169,7 +169,7 @@ The figures come from the CI run of commit 7edc3a8 (`.ci/run` on a clean clone, 
 
 The drawn core's own configuration, signoff/gvw_ref_core_ret.toml, passes DRC, LVS and its row on the extracted block alone in the same CI run (SIGNOFF PASS), with an area of 89,282 um2 (378.8 x 235.7 um).
 
-At the slow corner the power-up bench gave no figure in that run: the variant's release there comes after the bench's 80 us end. The deck now runs to 60 us plus the top level's start-up allowance (80 us for galvoltwatch, as before). On one run at the slow corner (`signoff sim`, build/lead_pu, after commit 7edc3a8) the variant releases at 86.8 us with RST_N at most 0.022% of VDD, and galvoltwatch's figure is unchanged; the mismatch samples and CI were not run again. The release after a 1 us step takes 53 us at the slow corner against 39 us, because the release delay follows the reference's 46 us settling.
+At the slow corner the power-up bench gave no figure in that run: the variant's release there comes after the bench's 80 us end. The deck now runs to 60 us plus the top level's start-up allowance (80 us for galvoltwatch, as before). On one run at the slow corner (`signoff sim`, build/lead_pu, after commit 7edc3a8) the variant releases at 86.8 us with RST_N at most 0.022% of VDD, and galvoltwatch's figure is unchanged; its 30 mismatch samples at the slow corner (build/lead_pu_mc) give 0.020 to 0.023%. CI was not run again. The release after a 1 us step takes 53 us at the slow corner against 39 us, because the release delay follows the reference's 46 us settling.
 
 ## Running it
 

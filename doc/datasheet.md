@@ -211,7 +211,7 @@ The corners are tt (typical models, 0.9 V, 27 C), slow (ss, 0.855 V, -40 C, wors
 | Release delay | 1 us step from 0 V, from 0.81 V | 23.23 | 34.55 | 52.99 | us | ext. | release_step |
 | Release delay | 0 to 0.99 V in 3 ms | 13.32 | 17.87 | 23.53 | us | ext. | release_ramp |
 | Release delay | 1 mV/us, within 40 mV of the rising threshold | 13.33 | 17.85 | 24.60 | us | ext. | release_hold |
-| RST_N during power-up | 0 to 0.99 V in 50 us, from VDD = 0.5 V, 30 samples a corner at tt and fast (no figure at slow, see the known limits) | | 0.031 | 0.041 | % of VDD | ext. | powerup |
+| RST_N during power-up | 0 to 0.99 V in 50 us, from VDD = 0.5 V, 30 samples a corner at tt and fast (slow: 0.020 to 0.023 in a later run, see the known limits) | | 0.031 | 0.041 | % of VDD | ext. | powerup |
 | RST_N while VDD dwells 100 us at 0.45 to 0.72 V |  | 0.020 | 0.020 | 0.024 | % of VDD | ext. | dwell |
 | Supply current | after release, 0.9 V and 27 C at each corner's process | 0.97 | 1.22 | 1.65 | uA | ext. | supply |
 | Reference settling | within 1% after a 1 us step from 0 V | 28.2 | 34.3 | 46.1 | us | ext. | startup |
@@ -250,5 +250,5 @@ gvw_ota and gvw_cmp are galvoltwatch's drawn blocks. The top level of both confi
 - The hysteresis on slow supply ramps is about 11 to 12 mV, under the 15 to 25 mV that the threshold bench's 2 mV/us ramps after a dip read.
 - A dip of 2 us at 0.776 V, 17 mV below the typical falling threshold, gives no reset; on the dip's fast edges VREF lags the supply and the threshold falls with it.
 - VREF moves by 11.7 to 23.3 mV during a 1 us fall from 0.9 to 0.72 V (brownout bench). The assert time is met.
-- At the slow corner the release after a 1 us step from 0 V takes 53 us, and the power-up bench of the CI run ended before the release and gave no figure there (its deck now runs longer).
+- At the slow corner the release after a 1 us step from 0 V takes 53 us, and the power-up bench of the CI run ended before the release and gave no figure there. Its deck now runs longer, and a later `signoff sim` run of its 30 slow-corner samples (build/lead_pu_mc) gives RST_N at 0.020 to 0.023% of VDD.
 - The falling threshold's spread (sigma of 30 mismatch samples) is over the 7 mV that our own budget sets for the variant.
