@@ -23,7 +23,7 @@ all: netlist gds
 # galvoltwatch_ret runs the whole-circuit decks of galvoltwatch on its own top
 # level, from copies that name it in place of galvoltwatch's.
 RET_DECKS := $(patsubst %,build/benches_ret/%.sp,powerup threshold brownout release supply trim_hyst \
-  release_step release_ramp release_hold cycle selftest dwell graze dips client_reset client_edge)
+  release_step release_ramp release_hold cycle selftest dwell graze powercycle dips client_reset client_edge)
 netlist: $(NETLISTS) $(RET_BLOCKS) $(RET_DECKS) build/seq/gvw_seq.so
 
 build/benches_ret/%.sp: benches/%.sp benches/retarget.py
