@@ -7,8 +7,8 @@ that the design carries, the bench or run that covers it, and its status in this
 revision. R1 to R11 come from the first review of the plan and R12 to R16 from a
 second reading of it. R17 was found by a bench of the first cut, R18 to R24 by the
 review of the first cut, R25 by the project's own layout rule script, R26 by
-the test-bus switch's own bench, and R27 to R33 by the review of the landings up
-to commit e740cdc and by this revision's benches.
+the test-bus switch's own bench, R27 to R33 by the review of the landings up
+to commit e740cdc and by that revision's benches, and R34 by the powercycle bench.
 
 Figures are from the CI run of commit 4662946 (``signoff run
 signoff/galvoltwatch.toml`` in ``.ci/run`` on a clean clone), with gvw_ref_core,
@@ -385,6 +385,12 @@ and its rule is kept in signoff/pending).
        copy of its run folder, outside signoff, tt, 27 C
      - open: the R3 fault is a listed miss (signoff/pending). A netlist of our
        own with the parameter added (signoff's extracted key) is the next step
+   * - R34
+     - After a 1 us power-down gvw_rst re-formed released from its charge.
+     - breaks rst_ramp after a power-down
+     - Supply-collapse hold on a 1 pF store (failure note).
+     - rows powercycle_reset, dip_reset
+     - met at every corner
 
 R17's state does not release RST_N, and it ends below every falling threshold
 that the specification allows, so it costs nothing at the corners. With mismatch

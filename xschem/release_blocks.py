@@ -469,6 +469,15 @@ RST = [
     cmim("C5", "release_n", "VDD", 12, 12,
          "216 fF, lifts release_n with a fast supply edge so that M32 is on and M31 off"),
     cmim("C6", "RST_N", "VSS", 12, 12, "216 fF, takes what M32 gate couples into RST_N"),
+    # supply-collapse hold
+    pmos("M33", "store_1", "collapse", "VDD", 0.15, 10, "with M34, store lags a 1 us fall by 0.4 to 0.5 V"),
+    pmos("M34", "store_1", "collapse", "store", 0.15, 10, "with M33, store lags a 1 us fall by 0.4 to 0.5 V",
+         b="store"),
+    cmim("C7", "store", "VSS", 26, 26, "1 pF, store stays above 0.45 V until collapse falls"),
+    pmos("M35", "collapse", "VDD", "store", 1, 1, "on once VDD is 0.3 to 0.5 V under store", b="store"),
+    nmos("M36", "collapse", "VDD", "VSS", 0.15, 10, "holds collapse low in operation, weak below 0.5 V"),
+    nmos("M37", "q_n", "collapse", "VSS", 0.6, 0.13, "sets the latch over M19 and M20; L 0.13 leaks least hot"),
+    nmos("M38", "RST_N", "collapse", "VSS", 1, 0.13, "empties C6 from a 0.3 V supply; L 0.13 leaks least hot"),
     # wire loads
     cpara("C1", "q", "3f", "short net"),
     cpara("C2", "q_n", "4f", "short net"),
@@ -583,6 +592,9 @@ def rst_places():
         "M27": (2100, b["P1"]), "M28": (2400, b["P1"]), "M29": (2100, b["N2"]), "M30": (2100, b["N1"]),
         "C4": (2420, b["N3"]), "M31": (2800, b["P1"]), "M32": (2800, b["N1"]),
         "C5": (3300, b["P1"] + 60), "C6": (3300, b["N1"]),
+        "M33": (2300, a["P1"]), "M34": (2300, a["N3"]), "C7": (2620, a["N2"]),
+        "M35": (2900, a["P1"]), "M36": (2900, a["N1"]),
+        "M37": (1200, b["N2"]), "M38": (3050, b["N2"]),
     }
 
 
@@ -591,7 +603,7 @@ RST_PORT_PLACES = {"TEST_HOLD": ("left", RST_A["N3"] - 100), "CMP_OK": ("left", 
                    "DONE": ("left", RST_B["N3"] + 80),
                    "RUN": ("right", RST_B["N3"] - 120), "HYS": ("right", RST_B["N3"] - 40),
                    "RST_N": ("right", RST_B["N3"] + 60)}
-RST_NAMES = ["hold_n", "ok_n", "ok", "clear_n", "q", "q_n", "release_n"]
+RST_NAMES = ["hold_n", "ok_n", "ok", "clear_n", "q", "q_n", "release_n", "store", "store_1", "collapse"]
 
 
 def rst():

@@ -2,9 +2,9 @@
 
 galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio on IHP SG13G2, designed at transistor level. It holds RST_N low while the supply it runs from is below a falling threshold of 1.045 V (trim code 4), and releases it about 16 us after the supply has risen above a rising threshold about 30 mV higher. A Banba reference on 32 and 256 npn13G2 units and its five-transistor error OTA make VREF = 0.50 V, an rhigh divider with eight trim taps feeds a two-stage comparator, and a reset latch with a starved MIM ramp, compared against an rppd trip level, sets the release delay. It draws 2.7 uA at 1.2 V and 27 C.
 
-In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit, and every leaf schematic is drawn with wires (doc/schematics.md). The self-test is built: the sequencer gvw_seq in SystemVerilog runs in ngspice through d_cosim from its Verilator build, steps the comparator across two test taps with the system held in reset, and puts VREF on ATB through the T-switch gvw_atb. A Python model of the threshold (doc/model.md) takes its parameters and its spread from block simulations at each corner. The datasheet is doc/datasheet.md. The threshold holds the window in every mismatch sample at every corner, and the fast corner's threshold now sits within 0.3 mV of the typical corner's at every temperature. Its spread at the fast corner, 10.24 mV in the CI run of commit 7edc3a8, is still over the 10 mV that our own rows allow, and the supply current at the fast corner's own 1.32 V and 85 C is 4.21 uA against 4 uA (signoff/pending).
+In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit, and every leaf schematic is drawn with wires (doc/schematics.md). The self-test is built: the sequencer gvw_seq in SystemVerilog runs in ngspice through d_cosim from its Verilator build, steps the comparator across two test taps with the system held in reset, and puts VREF on ATB through the T-switch gvw_atb. A Python model of the threshold (doc/model.md) takes its parameters and its spread from block simulations at each corner. The datasheet is doc/datasheet.md. The threshold holds the window in every mismatch sample at every corner, and the fast corner's threshold now sits within 0.3 mV of the typical corner's at every temperature. Its spread at the fast corner, 10.24 mV in the CI run of commit 7edc3a8, is still over the 10 mV that our own rows allow, and the supply current at the fast corner's own 1.32 V and 85 C is 4.23 uA against 4 uA (signoff/pending).
 
-This revision adds galvoltwatch_ret, the same monitor for a 0.9 V always-on retention domain (0.855 to 0.99 V), with its own reference core, start-up block, divider and test-bus switch, its reference core drawn and signed off like galvoltwatch's, and its own configuration, which runs the same whole-circuit decks on its top level. Both top levels now carry 20 pF of supply decoupling, which an integrator's reset-synchroniser testbench needed at the slow corner, and gvw_rst now holds RST_N under 5% of VDD on supply edges from 0 V down to 20 ns at the slow corner, the one corner run through every edge with the fix (doc/client_testbench.md).
+This revision adds galvoltwatch_ret, the same monitor for a 0.9 V always-on retention domain (0.855 to 0.99 V), with its own reference core, start-up block, divider and test-bus switch, its reference core drawn and signed off like galvoltwatch's, and its own configuration, which runs the same whole-circuit decks on its top level. Both top levels now carry 20 pF of supply decoupling, which an integrator's reset-synchroniser testbench needed at the slow corner, and gvw_rst now holds RST_N under 8% of VDD on supply edges from 0 V down to 20 ns at every corner of both configurations (doc/client_testbench.md). gvw_rst also carries a supply-collapse hold, so that a power-up or the return from a dip to 0.3 V that follows a 1 us power-down is held in reset like a power-up from cold (failure note on gvw_rst's fast power-down).
 
 ## Block diagram
 
@@ -73,9 +73,11 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 | Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 27.77 us | 37.90 us | 22.44 us | extracted | release_step |
 | Release delay, 3 ms ramp (own row) | 11 to 39 us | 16.46 us | 20.47 us | 13.26 us | extracted | release_ramp |
 | Release delay, supply just above the rising threshold (own row) | 11 to 39 us | 16.47 us | 20.47 us | 13.26 us | extracted | release_hold |
-| RST_N during the 0 to 1.32 V ramp | at most 10% of VDD | 0.035% | 0.028% | 0.047% | extracted | powerup |
-| Supply current, 1.2 V, 27 C | at most 4 uA | 2.59 uA | 2.05 uA | 3.49 uA | extracted | supply |
-| Supply current at the corner's own supply and temperature (own row) | at most 4 uA | 2.59 uA | 1.76 uA | **4.21 uA** | extracted | supply |
+| RST_N during the 0 to 1.32 V ramp | at most 10% of VDD | 0.036% | 0.029% | 0.048% | extracted | powerup |
+| RST_N on the ramp after a 1 us power-down to 0 V (own row) | at most 10% of VDD | 0.035% | 0.029% | 0.048% | extracted | powercycle |
+| RST_N from 0.5 V on the return of a 2 us dip to 0.3 V (own row) | under 50% of VDD | 0.13% | 1.22% | 0.19% | extracted | powercycle |
+| Supply current, 1.2 V, 27 C | at most 4 uA | 2.59 uA | 2.05 uA | 3.50 uA | extracted | supply |
+| Supply current at the corner's own supply and temperature (own row) | at most 4 uA | 2.59 uA | 1.76 uA | **4.23 uA** | extracted | supply |
 | Whole cycle, events right | 5 of 5 | 5 | 5 | 5 | extracted | cycle |
 | Reference loop phase margin | at least 45 deg | 61.7 deg | 50.9 deg | 69.4 deg | extracted | refloop |
 | Reference settling after a 1 us step | at most 20 us | 13.9 us | 19.1 us | 14.9 us | extracted | startup |
@@ -85,7 +87,7 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 | Reference change, 1.2 to 0.95 V supply, -40 C | at most 3 mV | | 0.59 mV | | extracted | headroom |
 | Comparator trip change, 1.2 to 0.95 V supply, -40 C | at most 2 mV | | 0.015 mV | | extracted | headroom |
 | Lowest supply with VREF within 3 mV (own row) | at most 0.92 V | | 0.894 V | | extracted | vddmin |
-| RST_N in 100 us dwells at 0.60 to 0.95 V (own row) | at most 10% of VDD | 0.025% | 0.024% | 0.016% | extracted | dwell |
+| RST_N in 100 us dwells at 0.60 to 0.95 V (own row) | at most 10% of VDD | 0.026% | 0.025% | 0.016% | extracted | dwell |
 | Reset latch, 5 ns comparator pulses (own row) | 4 of 4 | 4 | 4 | 4 | extracted | latch |
 | Top of the reference's low-supply state (own row) | at most 1.00 V | none | 0.904 V | none | extracted | lowlatch |
 | Time in that state, supply inside 1.14 to 1.32 V (own row) | 0 us | 0 | 0 | 0 | extracted | latch_paths |
@@ -103,7 +105,7 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 | Sequencer route violations, worst setup and hold slack, derate | 0, over 0 ns, 5% | 0, 798.96 ns, 0.127 ns, 5% | | | flow | flow |
 | LU.b and wide-metal spacing counts, three layouts (own rows) | 0 | 0 | | | layout | rules |
 
-Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 7edc3a8 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst. Of the four planted faults, three are caught in that run: R1 drawn short (model_threshold), the early ATB_EN (logic_bench) and the timer capacitor (release_delay). In the CI run of commit 4662946 the R1 fault moved the model to 1.112 to 1.145 V, and the R3 fault to 0.947 and 0.946 V at slow and fast, but at tt the model bench stops under the R3 fault, on NaN in the extracted units' thermal nodes (signoff/pending, review case R33). Against that run, RST_N during the ramp, the dwells and the self-test is 75 to 84% lower, with this revision's capacitors in gvw_rst, the threshold's sigma is 9.51, 8.98 and 10.24 mV (from 9.99, 9.68 and 10.60 mV), and every other figure of the table moved by under 3%.
+Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 7edc3a8 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), except those of the single power-up ramp, the power-cycle rows, the supply current and the dwells, which come from `signoff sim` runs of this revision's circuit (build/v2 and build/v4). In those runs the assert time, the release delays after a crossing and after a step and the reset latch gave the figures of the CI run to the digits shown. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst. Of the four planted faults, three are caught in that run: R1 drawn short (model_threshold), the early ATB_EN (logic_bench) and the timer capacitor (release_delay). In the CI run of commit 4662946 the R1 fault moved the model to 1.112 to 1.145 V, and the R3 fault to 0.947 and 0.946 V at slow and fast, but at tt the model bench stops under the R3 fault, on NaN in the extracted units' thermal nodes (signoff/pending, review case R33). Against that run, RST_N during the ramp, the dwells and the self-test is 75 to 84% lower, with this revision's capacitors in gvw_rst, the threshold's sigma is 9.51, 8.98 and 10.24 mV (from 9.99, 9.68 and 10.60 mV), and every other figure of the table moved by under 3%.
 
 Each drawn block also has a configuration of its own, which passes DRC (the kit's KLayout deck), LVS (Magic and netgen) and one row on the extracted block alone, in the same CI run:
 
@@ -145,8 +147,10 @@ galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain, 0.8
 | Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 34.55 us | **52.99 us** | 23.23 us | extracted core | release_step |
 | Release delay, 3 ms ramp (own row) | 11 to 39 us | 17.87 us | 23.53 us | 13.32 us | extracted core | release_ramp |
 | Release delay, supply just above the rising threshold (own row) | 11 to 39 us | 17.85 us | 24.60 us | 13.33 us | extracted core | release_hold |
-| RST_N during the 0 to 0.99 V ramp | at most 10% of VDD | 0.031% | **no figure** | 0.040% | extracted core | powerup |
-| Supply current, 0.9 V, 27 C | at most 2 uA | 1.22 uA | 0.97 uA | 1.65 uA | extracted core | supply |
+| RST_N during the 0 to 0.99 V ramp | at most 10% of VDD | 0.032% | 0.022% | 0.041% | extracted core | powerup |
+| RST_N on the ramp after a 1 us power-down to 0 V (own row) | at most 10% of VDD | 0.032% | 0.022% | 0.041% | extracted core | powercycle |
+| RST_N from 0.5 V on the return of a 2 us dip to 0.3 V (own row) | under 50% of VDD | 0.10% | 1.33% | 0.13% | extracted core | powercycle |
+| Supply current, 0.9 V, 27 C | at most 2 uA | 1.22 uA | 0.97 uA | 1.66 uA | extracted core | supply |
 | Whole cycle, events right | 5 of 5 | 5 | 5 | 5 | extracted core | cycle |
 | Reference loop phase margin | at least 45 deg | 57.1 deg | 51.3 deg | 61.8 deg | extracted core | refloop |
 | Reference settling after a 1 us step | at most 20 us | **34.3 us** | **46.1 us** | **28.2 us** | extracted core | startup |
@@ -165,7 +169,7 @@ galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain, 0.8
 | Threshold noise, an estimate from .noise (stretch) | at most 1 mV | **1.12 mV** | **1.16 mV** | **1.07 mV** | model | model |
 | Model yield in the window (stretch) | at least 99.9% | **99.648%** | **99.589%** | **98.474%** | model | model |
 
-The figures come from the CI run of commit 7edc3a8 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch_ret.toml`), at the variant's corners: tt (0.9 V, 27 C), slow (ss, 0.855 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 0.99 V, 85 C, the best-case ones). "extracted core" means gvw_ref_core_ret, gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks from their schematics. Figures in bold are missed. The missed rows stand in signoff/pending, except the two stretch rows, which gate nothing, and the power-up bench's missing slow-corner figures, whose deck is mended (below). The variant's reference settles more slowly than galvoltwatch's, so the threshold, trim and headroom benches hold the supply for the start-up allowance that its top level gives (ref_settle, 70 us) before they measure. Its review cases V1 to V5 and the runs that cover them are in doc/design_review.rst.
+The figures come from the CI run of commit 7edc3a8 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch_ret.toml`), except those of the single power-up ramp, the power-cycle rows and the supply current, which come from `signoff sim` runs of this revision's circuit (build/v2r and build/v4r), at the variant's corners: tt (0.9 V, 27 C), slow (ss, 0.855 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 0.99 V, 85 C, the best-case ones). "extracted core" means gvw_ref_core_ret, gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks from their schematics. Figures in bold are missed. The missed rows stand in signoff/pending, except the two stretch rows, which gate nothing, and the power-up bench's missing slow-corner figure over mismatch, whose deck is mended (below). The variant's reference settles more slowly than galvoltwatch's, so the threshold, trim and headroom benches hold the supply for the start-up allowance that its top level gives (ref_settle, 70 us) before they measure. Its review cases V1 to V5 and the runs that cover them are in doc/design_review.rst.
 
 The drawn core's own configuration, signoff/gvw_ref_core_ret.toml, passes DRC, LVS and its row on the extracted block alone in the same CI run (SIGNOFF PASS), with an area of 89,282 um2 (378.8 x 235.7 um).
 
@@ -256,6 +260,7 @@ The design departs from the architecture where a bench showed the plan wrong:
 
 - REF_OK rises only when the core copy exceeds a VBE/R current and the OTA's open-loop sense pair is balanced, so gvw_ota has a MIR port and gvw_startup reads it (review cases R12 and R13). It rises at 97 to 124% of the settled current at the three corners, not near 50%.
 - The reset latch clears only when the timer capacitor is empty, sensed on a new EMPTY port of gvw_timer, so a nanosecond comparator pulse late in the delay still restarts the full delay (R14).
+- gvw_rst carries a supply-collapse hold. A 1 pF store, charged to VDD through two long PMOS, feeds a PMOS whose gate is on VDD. Once the supply falls 0.3 to 0.5 V under the store, that PMOS raises the node collapse to the store's level, and two NMOS on it set the reset latch and pull RST_N low. Without it a 1 us power-down left the latch released as charge on its nodes, and at the slow corner the next power-up, or the return from a dip to 0.3 V, brought RST_N up with VDD (R34).
 - The OTA pair is a long channel (3.5/40 um, four 3.5/10 um NMOS in series, since the kit's models hold up to 10 um a device) rather than a medium-channel device. Its threshold near 0.2 V keeps its source low enough for the headroom rows at 0.95 V. A larger pair costs the loop its phase margin (R18).
 - The bipolar array is 32 and 256 units in a 16 x 18 grid, not 16 and 128, which cuts its share of the threshold's spread from 7.8 to 5.0 mV. The units then run at 3.5 nA, so G = R2/R1 is 9.33 and the VA capacitor is 1.0 pF (R18).
 - R_HYS is 58 kOhm, which gives about 30 mV of hysteresis with the comparator's and VREF's own parts (R21).

@@ -30,8 +30,14 @@ Before the fix, RST_N reached 20.6% of VDD on a 200 ns edge and 35.5% on a 20 ns
 |---|---|---|---|---|---|---|---|
 | tt, before the fix | 0.14 | 0.23 | 0.68 | 20.6 | 27.7 | 30.5 | 35.5 |
 | slow, with the fix | 0.24 | 0.42 | 0.61 | 1.62 | 2.65 | 3.56 | 4.62 |
+| tt, with the supply-collapse hold | 0.12 | 0.25 | 0.74 | 1.84 | 3.14 | 4.72 | 6.19 |
+| slow, with the supply-collapse hold | 0.24 | 0.42 | 0.61 | 1.63 | 2.67 | 3.62 | 4.68 |
+| fast, with the supply-collapse hold | 0.14 | 0.28 | 0.59 | 2.12 | 4.23 | 5.96 | 7.73 |
+| galvoltwatch_ret, tt, with the hold | 0.09 | 0.17 | 0.46 | 1.50 | 2.55 | 4.09 | 5.81 |
+| galvoltwatch_ret, slow, with the hold | 0.13 | 0.36 | 0.52 | 1.24 | 2.24 | 3.27 | 4.32 |
+| galvoltwatch_ret, fast, with the hold | 0.10 | 0.21 | 0.43 | 1.49 | 3.34 | 5.31 | 7.23 |
 
-With the fix the shortest edge that holds RST_N under 10% of VDD is 20 ns at the slow corner, the shortest one simulated. At the typical corner, a 20 ns edge on a copy of the bench's run with the fixed gvw_rst gave 6.1% (build/helper_client/try_fixE, ngspice outside signoff). The fast corner and the whole bench at the typical corner have not been run with the fix yet.
+With the fix the shortest edge that holds RST_N under 10% of VDD is 20 ns at the slow corner, the shortest one simulated. The circuit as it stands, with gvw_rst's supply-collapse hold (failure note on gvw_rst's fast power-down), holds RST_N under 10% down to 20 ns at every corner of both configurations, the worst being 7.73% at galvoltwatch's fast corner (build/v3_edge, build/v5_edge and build/v5r_edge). The hold's store starts from 0 V on these edges, so it takes no part in them.
 
 At the slow corner and -40 C the synchroniser's output reads 60 to 64% of VDD on every edge, with RST_N under 5%. The flops power up in either state, and at VDD = 0.5 V their own transistors are below threshold, so RESET_B low cannot clear them until the supply is higher. This is a property of the flops, which no level on RST_N changes. At the typical corner the output stayed under 0.06% on edges of 500 ns and longer.
 
@@ -43,13 +49,16 @@ At the slow corner the bench takes more than the 30 minutes that signoff allows 
 
 ## Runs
 
-Every figure comes from `signoff sim signoff/galvoltwatch.toml` runs of the named bench, with gvw_ref_core, gvw_ota and gvw_cmp extracted, on the uncommitted working tree of 2026-12-26 over commit d2cdc7f:
+Every figure comes from `signoff sim signoff/galvoltwatch.toml` runs of the named bench, with gvw_ref_core, gvw_ota and gvw_cmp extracted, on the uncommitted working tree of 2026-12-26 over commit d2cdc7f, except the three runs with the supply-collapse hold:
 
 | Run folder | Bench, corner | gvw_rst |
 |---|---|---|
 | build/helper_client/edge_tt | client_edge, tt, with a full-swing clock into the buffer | before the fix |
 | build/helper_client/edge_fix_slow | client_edge, slow | with the fix |
 | build/helper_client/reset_slow2 | client_reset, slow | before the fix |
+| build/v3_edge | client_edge, slow, on this revision's circuit with the supply-collapse hold | with the fix and the hold |
+| build/v5_edge | client_edge, tt and fast, the same | with the fix and the hold |
+| build/v5r_edge | client_edge, tt, slow and fast, `signoff sim signoff/galvoltwatch_ret.toml`, the same | with the fix and the hold |
 
 The runs with the supply capacitor use the same command on the same tree. Each was stopped before its end, so none gives figures yet:
 
@@ -61,4 +70,4 @@ The runs with the supply capacitor use the same command on the same tree. Each w
 
 ## Status of this revision
 
-No run of client_reset with the supply capacitor has reached its end yet. The bench's entries now allow it 120 minutes a run (`minutes = 120`). Six runs of `make client`'s reset case (tt, slow and fast of both configurations, build/client/, on commit 7edc3a8 with the capacitor and the 120-minute allowance of the working tree) were started at the lowest priority beside the CI run and were stopped after an hour, still in their transients with no stop reported; The client_edge figures of galvoltwatch_ret and of galvoltwatch's fast corner with the fixed gvw_rst have not been run either, so the datasheet states the shortest edge only for the corners above.
+No run of client_reset with the supply capacitor has reached its end yet. The bench's entries now allow it 120 minutes a run (`minutes = 120`). Six runs of `make client`'s reset case (tt, slow and fast of both configurations, build/client/, on commit 7edc3a8 with the capacitor and the 120-minute allowance of the working tree) were started at the lowest priority beside the CI run and were stopped after an hour, still in their transients with no stop reported. client_reset has not been run with the supply-collapse hold. The client_edge figures with it are in the table above.

@@ -1,12 +1,12 @@
 # galvoltwatch datasheet
 
-galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio, on IHP SG13G2. It holds RST_N low from the first 0.5 V of a power-up until the supply has been above its rising threshold for a release delay, and pulls it low within 2 us when the supply falls below its falling threshold. The threshold comes from a Banba bandgap reference on npn13G2 units, an rhigh divider with eight trim taps and a two-stage comparator. A reset latch ends every reset, however short its cause, with a full release delay. A self-test, run on a 1 MHz clock, steps the comparator across two test taps with the system held in reset and puts the reference on an analog test bus.
+galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio, on IHP SG13G2. It holds RST_N low from the first 0.5 V of a power-up until the supply has been above its rising threshold for a release delay, also when the power-up follows a fast power-down, and pulls it low within 2 us when the supply falls below its falling threshold. The threshold comes from a Banba bandgap reference on npn13G2 units, an rhigh divider with eight trim taps and a two-stage comparator. A reset latch ends every reset, however short its cause, with a full release delay. A self-test, run on a 1 MHz clock, steps the comparator across two test taps with the system held in reset and puts the reference on an analog test bus.
 
 ## Features
 
 - Falling threshold 1.045 V at trim code 4, trimmable in eight codes of about 14 mV.
 - About 30 mV of hysteresis, and a release delay of 13 to 21 us after the supply crosses the rising threshold (22 to 38 us after a 1 us step from 0 V, while the reference settles).
-- RST_N held under 0.05% of VDD from VDD = 0.5 V on a 50 us ramp.
+- RST_N held under 0.05% of VDD from VDD = 0.5 V on a 50 us ramp, from cold or after a 1 us power-down.
 - 2.6 uA at 1.2 V and 27 C, and at most 4.2 uA over the operating range, with no clock needed outside the self-test.
 - Self-test with PASS or FAIL 27 cycles after ST, and VREF on ATB for a tester.
 
@@ -51,7 +51,7 @@ galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain
 
 ## Electrical characteristics
 
-Each figure is over the three corners of the specification: tt (typical models, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 1.32 V, 85 C, best-case ones), and over the conditions named. Min and max are the extremes over those corners, and typ is the tt figure. The source column says where a figure comes from: ext. for the whole circuit with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics; sch. for a block's schematic bench; model for the threshold model; flow for the OpenROAD flow; RTL for the logic benches. Every figure comes from the CI run of commit 7edc3a8 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), except the test-bus switch's rows marked design run, which come from `signoff sim` of its block bench at the three corners on the switch as committed in d3b6c6b.
+Each figure is over the three corners of the specification: tt (typical models, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 1.32 V, 85 C, best-case ones), and over the conditions named. Min and max are the extremes over those corners, and typ is the tt figure. The source column says where a figure comes from: ext. for the whole circuit with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics; sch. for a block's schematic bench; model for the threshold model; flow for the OpenROAD flow; RTL for the logic benches. Every figure comes from the CI run of commit 7edc3a8 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), except the test-bus switch's rows marked design run, which come from `signoff sim` of its block bench at the three corners on the switch as committed in d3b6c6b, and the rows of the power-cycle, dwell and supply benches, which come from `signoff sim` runs of this revision's circuit (build/v2 and build/v4).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -71,9 +71,11 @@ Each figure is over the three corners of the specification: tt (typical models, 
 | Release delay | 1 mV/us, within 40 mV of the rising threshold | 13.26 | 16.47 | 20.47 | us | ext. | release_hold |
 | Release delay after a 0 to 1.32 V ramp in 50 us | 30 samples a corner | 12.94 | 16.24 | 21.10 | us | ext. | powerup |
 | RST_N during power-up | 0 to 1.32 V in 50 us, from VDD = 0.5 V, 30 samples a corner | | 0.035 | 0.048 | % of VDD | ext. | powerup |
-| RST_N while VDD dwells 100 us at 0.60 to 0.95 V | | | 0.025 | 0.025 | % of VDD | ext. | dwell |
-| Supply current | after release, 1.2 V and 27 C at each corner's process | 2.05 | 2.59 | 3.49 | uA | ext. | supply |
-| Supply current | after release, at each corner's own supply and temperature: 1.14 V and -40 C (slow), 1.2 V and 27 C (tt), 1.32 V and 85 C (fast) | 1.76 | 2.59 | 4.21 | uA | ext. | supply |
+| RST_N while VDD dwells 100 us at 0.60 to 0.95 V | | | 0.026 | 0.026 | % of VDD | ext. | dwell |
+| RST_N on a power-up after a power-down | 1 us fall from release to 0 V, 5 us there, then the 50 us ramp, from VDD = 0.5 V | | 0.035 | 0.048 | % of VDD | ext. | powercycle |
+| RST_N after a dip to 0.3 V | 1 us fall from release, 2 us at 0.3 V, 1 us return, from VDD = 0.5 V on the return | | 0.13 | 1.22 | % of VDD | ext. | powercycle |
+| Supply current | after release, 1.2 V and 27 C at each corner's process | 2.05 | 2.59 | 3.50 | uA | ext. | supply |
+| Supply current | after release, at each corner's own supply and temperature: 1.14 V and -40 C (slow), 1.2 V and 27 C (tt), 1.32 V and 85 C (fast) | 1.76 | 2.59 | 4.23 | uA | ext. | supply |
 | VREF | settled | 0.5012 | 0.5015 | 0.5024 | V | ext. | startup |
 | Reference settling | within 1% after a 1 us step from 0 V | 13.9 | 13.9 | 19.1 | us | ext. | startup |
 | Reference loop phase margin | | 50.9 | 61.7 | 69.4 | deg | ext. | refloop |
@@ -170,9 +172,9 @@ The sequencer's core is set by the platform's power grid, whose top-metal straps
 
 ## Known limits
 
-- Supply edges: switched on from 0 V, RST_N stays under 10% of VDD from VDD = 0.5 V on edges of 20 ns and longer at the slow corner (4.62% at 20 ns, 0.24% at 2 us; client_edge bench, doc/client_testbench.md). At the typical corner a 20 ns edge gave 6.1% in a run of the same deck outside signoff. The fast corner and galvoltwatch_ret have not been run through the edges with this revision's gvw_rst, so 20 ns is stated for the slow corner only. The synchroniser of the kit's flops behind RST_N reads 60 to 64% of VDD on every edge at the slow corner and -40 C, whatever RST_N does, because its flops cannot be cleared at 0.5 V.
+- Supply edges: switched on from 0 V, RST_N stays under 10% of VDD from VDD = 0.5 V on edges of 20 ns and longer at every corner: on a 20 ns edge 6.19% (tt), 4.68% (slow) and 7.73% (fast), and 5.81, 4.32 and 7.23% for galvoltwatch_ret (client_edge bench, `signoff sim` runs build/v3_edge, build/v5_edge and build/v5r_edge of this revision; doc/client_testbench.md). The synchroniser of the kit's flops behind RST_N reads 60 to 64% of VDD on every edge at the slow corner and -40 C, whatever RST_N does, because its flops cannot be cleared at 0.5 V.
 - The falling threshold's spread is 8.98 to 10.24 mV (sigma of 30 mismatch samples a corner), over the 10 mV that our own budget allows at the fast corner, though every sample lies inside the 1.00 to 1.09 V window and the fast corner's mean is within 0.4 mV of the typical corner's. The model's Monte Carlo yield is 99.999% at every corner.
-- The supply current after release reaches 4.21 uA at the fast corner's own 1.32 V and 85 C, over the 4 uA of the typical and locked figure at 1.2 V and 27 C. A supply budget must allow for it.
+- The supply current after release reaches 4.23 uA at the fast corner's own 1.32 V and 85 C, over the 4 uA of the typical and locked figure at 1.2 V and 27 C. A supply budget must allow for it.
 - During a 1 us fall from 1.2 to 0.95 V VREF moves by 8.0 to 12.2 mV, against the 5 mV of our brown-out budget. The assert time is met.
 - A dip of 0.2 us at its bottom gave no reset at bottoms of 0.90 V and above and a full reset at 0.70 V (the bottoms between were not run; dip plot). The comparator's response time at these overdrives was not measured on its own. Dips of 2 and 10 us at bottoms of 1.03 V and below gave a full reset in that run.
 - The threshold noise is an estimate from .noise in the model, not a measurement of crossings.
@@ -196,7 +198,7 @@ galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain. Its
 
 ### Electrical characteristics
 
-The corners are tt (typical models, 0.9 V, 27 C), slow (ss, 0.855 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 0.99 V, 85 C, best-case ones). gvw_ref_core_ret, gvw_ota and gvw_cmp are simulated from their extracted layouts and the other blocks from their schematics. Every figure comes from the CI run of commit 7edc3a8 (`signoff run signoff/galvoltwatch_ret.toml`).
+The corners are tt (typical models, 0.9 V, 27 C), slow (ss, 0.855 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 0.99 V, 85 C, best-case ones). gvw_ref_core_ret, gvw_ota and gvw_cmp are simulated from their extracted layouts and the other blocks from their schematics. Every figure comes from the CI run of commit 7edc3a8 (`signoff run signoff/galvoltwatch_ret.toml`), except the rows of the power-cycle and supply benches, which come from `signoff sim` runs of this revision's circuit (build/v2r).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -213,7 +215,9 @@ The corners are tt (typical models, 0.9 V, 27 C), slow (ss, 0.855 V, -40 C, wors
 | Release delay | 1 mV/us, within 40 mV of the rising threshold | 13.33 | 17.85 | 24.60 | us | ext. | release_hold |
 | RST_N during power-up | 0 to 0.99 V in 50 us, from VDD = 0.5 V, 30 samples a corner at tt and fast (slow: 0.020 to 0.023 in a later run, see the known limits) | | 0.031 | 0.041 | % of VDD | ext. | powerup |
 | RST_N while VDD dwells 100 us at 0.45 to 0.72 V |  | 0.020 | 0.020 | 0.024 | % of VDD | ext. | dwell |
-| Supply current | after release, 0.9 V and 27 C at each corner's process | 0.97 | 1.22 | 1.65 | uA | ext. | supply |
+| RST_N on a power-up after a power-down | 1 us fall from release to 0 V, 5 us there, then the 0 to 0.99 V ramp in 50 us, from VDD = 0.5 V | | 0.032 | 0.041 | % of VDD | ext. | powercycle |
+| RST_N after a dip to 0.3 V | 1 us fall from release, 2 us at 0.3 V, 1 us return, from VDD = 0.5 V on the return | | 0.10 | 1.33 | % of VDD | ext. | powercycle |
+| Supply current | after release, 0.9 V and 27 C at each corner's process | 0.97 | 1.22 | 1.66 | uA | ext. | supply |
 | Reference settling | within 1% after a 1 us step from 0 V | 28.2 | 34.3 | 46.1 | us | ext. | startup |
 | Reference loop phase margin |  | 51.3 | 57.1 | 61.8 | deg | ext. | refloop |
 | VREF change, 0.9 to 0.72 V | slow corner, -40 C | 1.25 |  | 1.25 | mV | ext. | headroom |
@@ -252,3 +256,4 @@ gvw_ota and gvw_cmp are galvoltwatch's drawn blocks. The top level of both confi
 - VREF moves by 11.7 to 23.3 mV during a 1 us fall from 0.9 to 0.72 V (brownout bench). The assert time is met.
 - At the slow corner the release after a 1 us step from 0 V takes 53 us, and the power-up bench of the CI run ended before the release and gave no figure there. Its deck now runs longer, and a later `signoff sim` run of its 30 slow-corner samples (build/lead_pu_mc) gives RST_N at 0.020 to 0.023% of VDD.
 - The falling threshold's spread (sigma of 30 mismatch samples) is over the 7 mV that our own budget sets for the variant.
+- A fast dip whose bottom lies between about 0.40 and 0.50 V gives no reset at the slow corner: RST_N rose to 99% of VDD on the return of 2 us dips to 0.40, 0.45 and 0.50 V with 1 us edges, while dips to 0.35 V and to 0.55 V held it under 1.3% (runs of a copy of the power-cycle deck with the bottom as a parameter, build/v3r_depth). The supply-collapse hold in gvw_rst acts only once the supply is 0.3 to 0.5 V under what it was, and below 0.55 V the comparator and REF_OK are too slow at that corner. galvoltwatch, from its higher supply, held RST_N under 0.12% on dips to 0.45 and 0.55 V (build/v3_depth).
