@@ -2,7 +2,7 @@
 
 galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio on IHP SG13G2, designed at transistor level. It holds RST_N low while the supply it runs from is below a falling threshold of 1.045 V (trim code 4), and releases it about 16 us after the supply has risen above a rising threshold about 30 mV higher. A Banba reference on 32 and 256 npn13G2 units and its five-transistor error OTA make VREF = 0.50 V, an rhigh divider with eight trim taps feeds a two-stage comparator, and a reset latch with a starved MIM ramp, compared against an rppd trip level, sets the release delay. It draws 2.7 uA at 1.2 V and 27 C.
 
-In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit, and every leaf schematic is drawn with wires (doc/schematics.md). The self-test is built: the sequencer gvw_seq in SystemVerilog runs in ngspice through d_cosim from its Verilator build, steps the comparator across two test taps with the system held in reset, and puts VREF on ATB through the T-switch gvw_atb. A Python model of the threshold (doc/model.md) takes its parameters and its spread from block simulations at each corner. The datasheet is doc/datasheet.md. The threshold holds the window in every mismatch sample at every corner, and the fast corner's threshold now sits within 0.3 mV of the typical corner's at every temperature. Its spread at the fast corner, 10.24 mV in the CI run of commit 7edc3a8, is still over the 10 mV that our own rows allow, and the supply current at the fast corner's own 1.32 V and 85 C is 4.23 uA against 4 uA (signoff/pending).
+In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit, and every leaf schematic is drawn with wires (doc/schematics.md). The self-test is built: the sequencer gvw_seq in SystemVerilog runs in ngspice through d_cosim from its Verilator build, steps the comparator across two test taps with the system held in reset, and puts VREF on ATB through the T-switch gvw_atb. A Python model of the threshold (doc/model.md) takes its parameters and its spread from block simulations at each corner. The datasheet is doc/datasheet.md. The threshold holds the window in every mismatch sample at every corner, and the fast corner's threshold now sits within 0.3 mV of the typical corner's at every temperature. Its spread at the fast corner, 10.24 mV in the CI run of commit 381481c, is still over the 10 mV that our own rows allow, and the supply current at the fast corner's own 1.32 V and 85 C is 4.23 uA against 4 uA (signoff/pending).
 
 This revision adds galvoltwatch_ret, the same monitor for a 0.9 V always-on retention domain (0.855 to 0.99 V), with its own reference core, start-up block, divider and test-bus switch, its reference core drawn and signed off like galvoltwatch's, and its own configuration, which runs the same whole-circuit decks on its top level. Both top levels now carry 20 pF of supply decoupling, which an integrator's reset-synchroniser testbench needed at the slow corner, and gvw_rst now holds RST_N under 8% of VDD on supply edges from 0 V down to 20 ns at every corner of both configurations (doc/client_testbench.md). gvw_rst also carries a supply-collapse hold, so that a power-up or the return from a dip to 0.3 V that follows a 1 us power-down is held in reset like a power-up from cold (failure note on gvw_rst's fast power-down).
 
@@ -83,7 +83,7 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 | Reference settling after a 1 us step | at most 20 us | 13.9 us | 19.1 us | 14.9 us | extracted | startup |
 | Falling threshold, 30 mismatch samples | 1.00 to 1.09 V | 1.0317 to 1.0696 V | 1.0322 to 1.0689 V | 1.0314 to 1.0719 V | extracted | threshold |
 | Its sigma (own row) | at most 10 mV | 9.51 mV | 8.98 mV | **10.24 mV** | extracted | threshold |
-| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.037% | 0.029% | 0.048% | extracted | powerup |
+| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.037% | 0.030% | 0.049% | extracted | powerup |
 | Reference change, 1.2 to 0.95 V supply, -40 C | at most 3 mV | | 0.59 mV | | extracted | headroom |
 | Comparator trip change, 1.2 to 0.95 V supply, -40 C | at most 2 mV | | 0.015 mV | | extracted | headroom |
 | Lowest supply with VREF within 3 mV (own row) | at most 0.92 V | | 0.894 V | | extracted | vddmin |
@@ -105,7 +105,7 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 | Sequencer route violations, worst setup and hold slack, derate | 0, over 0 ns, 5% | 0, 798.96 ns, 0.127 ns, 5% | | | flow | flow |
 | LU.b and wide-metal spacing counts, three layouts (own rows) | 0 | 0 | | | layout | rules |
 
-Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 7edc3a8 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), except those of the single power-up ramp, the power-cycle rows, the supply current and the dwells, which come from `signoff sim` runs of this revision's circuit (build/v2 and build/v4). In those runs the assert time, the release delays after a crossing and after a step and the reset latch gave the figures of the CI run to the digits shown. The corners are those of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst. Of the four planted faults, three are caught in that run: R1 drawn short (model_threshold), the early ATB_EN (logic_bench) and the timer capacitor (release_delay). In the CI run of commit 4662946 the R1 fault moved the model to 1.112 to 1.145 V, and the R3 fault to 0.947 and 0.946 V at slow and fast, but at tt the model bench stops under the R3 fault, on NaN in the extracted units' thermal nodes (signoff/pending, review case R33). Against that run, RST_N during the ramp, the dwells and the self-test is 75 to 84% lower, with this revision's capacitors in gvw_rst, the threshold's sigma is 9.51, 8.98 and 10.24 mV (from 9.99, 9.68 and 10.60 mV), and every other figure of the table moved by under 3%.
+Figures in bold are missed and stand in signoff/pending. The figures come from the CI run of commit 381481c (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch.toml`), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.14 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 1.32 V, 85 C, the best-case ones). The project's own rows are in signoff/galvoltwatch.toml, and the open points of the design are in signoff/pending and doc/design_review.rst. Of the four planted faults, three are caught in that run: R1 drawn short (model_threshold, 1.112 to 1.145 V), the early ATB_EN (logic_bench) and the timer capacitor (release_delay). The R3 fault's patch no longer applies to the reference core's layout script, whose strip code was moved into a shared class, so that fault did not run (signoff/pending). When it last ran, in the CI run of commit 4662946, it moved the model to 0.947 and 0.946 V at slow and fast, but at tt the model bench stopped on NaN in the extracted units' thermal nodes (review case R33). With gvw_rst's output capacitors, the CI run of commit 7edc3a8 gave RST_N during the ramp, the dwells and the self-test 75 to 84% lower than that of commit 4662946, and the threshold's sigma 9.51, 8.98 and 10.24 mV (from 9.99, 9.68 and 10.60 mV).
 
 Each drawn block also has a configuration of its own, which passes DRC (the kit's KLayout deck), LVS (Magic and netgen) and one row on the extracted block alone, in the same CI run:
 
@@ -156,7 +156,7 @@ galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain, 0.8
 | Reference settling after a 1 us step | at most 20 us | **34.3 us** | **46.1 us** | **28.2 us** | extracted core | startup |
 | Falling threshold, 30 mismatch samples | 0.755 to 0.825 V | 0.7662 to 0.8155 V | 0.7619 to 0.8129 V | 0.7756 to 0.8199 V | extracted core | threshold |
 | Its sigma (own row) | at most 7 mV | **11.35 mV** | **11.57 mV** | **10.81 mV** | extracted core | threshold |
-| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.029 to 0.032% | **no figure** | 0.039 to 0.041% | extracted core | powerup |
+| RST_N during the ramp, 30 mismatch samples | at most 10% of VDD | 0.030 to 0.033% | 0.021 to 0.023% | 0.040 to 0.042% | extracted core | powerup |
 | Reference change, 0.9 to 0.72 V supply, -40 C | at most 3 mV |  | 1.25 mV |  | extracted core | headroom |
 | Comparator trip change, 0.9 to 0.72 V supply, -40 C | at most 2 mV |  | 0.035 mV |  | extracted core | headroom |
 | RST_N in 100 us dwells at 0.63 to 1.0 of the floor (own row) | at most 10% of VDD | 0.020% | 0.024% | 0.023% | extracted core | dwell |
@@ -169,11 +169,11 @@ galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain, 0.8
 | Threshold noise, an estimate from .noise (stretch) | at most 1 mV | **1.12 mV** | **1.16 mV** | **1.07 mV** | model | model |
 | Model yield in the window (stretch) | at least 99.9% | **99.648%** | **99.589%** | **98.474%** | model | model |
 
-The figures come from the CI run of commit 7edc3a8 (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch_ret.toml`), except those of the single power-up ramp, the power-cycle rows and the supply current, which come from `signoff sim` runs of this revision's circuit (build/v2r and build/v4r), at the variant's corners: tt (0.9 V, 27 C), slow (ss, 0.855 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 0.99 V, 85 C, the best-case ones). "extracted core" means gvw_ref_core_ret, gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks from their schematics. Figures in bold are missed. The missed rows stand in signoff/pending, except the two stretch rows, which gate nothing, and the power-up bench's missing slow-corner figure over mismatch, whose deck is mended (below). The variant's reference settles more slowly than galvoltwatch's, so the threshold, trim and headroom benches hold the supply for the start-up allowance that its top level gives (ref_settle, 70 us) before they measure. Its review cases V1 to V5 and the runs that cover them are in doc/design_review.rst.
+The figures come from the CI run of commit 381481c (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch_ret.toml`), at the variant's corners: tt (0.9 V, 27 C), slow (ss, 0.855 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 0.99 V, 85 C, the best-case ones). "extracted core" means gvw_ref_core_ret, gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks from their schematics. Figures in bold are missed. The missed rows stand in signoff/pending, except the two stretch rows, which gate nothing. The variant's reference settles more slowly than galvoltwatch's, so the threshold, trim and headroom benches hold the supply for the start-up allowance that its top level gives (ref_settle, 70 us) before they measure. Its review cases V1 to V5 and the runs that cover them are in doc/design_review.rst.
 
 The drawn core's own configuration, signoff/gvw_ref_core_ret.toml, passes DRC, LVS and its row on the extracted block alone in the same CI run (SIGNOFF PASS), with an area of 89,282 um2 (378.8 x 235.7 um).
 
-At the slow corner the power-up bench gave no figure in that run: the variant's release there comes after the bench's 80 us end. The deck now runs to 60 us plus the top level's start-up allowance (80 us for galvoltwatch, as before). On one run at the slow corner (`signoff sim`, build/lead_pu, after commit 7edc3a8) the variant releases at 86.8 us with RST_N at most 0.022% of VDD, and galvoltwatch's figure is unchanged; its 30 mismatch samples at the slow corner (build/lead_pu_mc) give 0.020 to 0.023%. CI was not run again. The release after a 1 us step takes 53 us at the slow corner against 39 us, because the release delay follows the reference's 46 us settling.
+The power-up deck runs to 60 us plus the top level's start-up allowance (80 us for galvoltwatch, 130 us for the variant), since the variant releases at 86.8 us at the slow corner. The release after a 1 us step takes 53 us at the slow corner against 39 us, because the release delay follows the reference's 46 us settling.
 
 ## Running it
 
@@ -202,7 +202,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | `make schematics` | the PNG pictures of every leaf schematic in doc/schematics (needs rsvg-convert, from Debian's librsvg2-bin) |
 | `make compare REV=...` | netgen's match of every leaf's netlist against the same schematics at an earlier revision |
 
-CI (`.ci/run`) installs what it uses, runs the two commands above on its clean checkout, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. The CI run of commit 7edc3a8 took 7188 s and exited 1: SIGNOFF OPEN for galvoltwatch, SIGNOFF FAIL for galvoltwatch_ret (the power-up bench's missing slow-corner figures and release_step, both taken up since), and SIGNOFF PASS for gvw_cmp, gvw_ota, gvw_ref_core and gvw_ref_core_ret. galvoltwatch's configuration took 3335 s for its rows with 437 core-minutes in its benches, and galvoltwatch_ret's 3092 s with 393 core-minutes; other simulations shared the machine during its first hour, so these run high. In the CI run of commit 4662946, before the variant, the wall time on this machine's 8 cores was 3109 s. Both are over the 30 minutes CI should take, which stands in signoff/pending. The circuit's configuration took 2808 s of it (2567 s for its rows, with 335 core-minutes in its benches, and 242 s for its four planted faults), the set-up with `make cycle` and `make test` about 260 s, and the three drawn blocks' configurations about 40 s together, by the times their items print. The CI run of commit cc5bf79, which changed only documents, gave the same figures in 3090 s, with the verdicts SIGNOFF OPEN for the circuit and SIGNOFF PASS for the three drawn blocks.
+CI (`.ci/run`) installs what it uses, runs the two commands above on its clean checkout, runs `signoff run` whole on each configuration in signoff/, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending. The CI run of commit 381481c took 6239 s on this machine's 8 cores and exited 0: SIGNOFF OPEN for galvoltwatch and galvoltwatch_ret, with every failure listed in signoff/pending, and SIGNOFF PASS for gvw_cmp, gvw_ota, gvw_ref_core and gvw_ref_core_ret. Its spec groups took 2818 s (galvoltwatch, 370 core-minutes, the threshold and power-up benches 132 and 107 of them) and 2901 s (galvoltwatch_ret, 376 core-minutes), galvoltwatch's planted faults 203 s, and `make cycle` and `make test` gave 5 of 5 events and 279 passed tests. The CI run of commit 7edc3a8 took 7188 s and exited 1: SIGNOFF OPEN for galvoltwatch, SIGNOFF FAIL for galvoltwatch_ret (the power-up bench's missing slow-corner figures and release_step, both taken up later), and SIGNOFF PASS for gvw_cmp, gvw_ota, gvw_ref_core and gvw_ref_core_ret. galvoltwatch's configuration took 3335 s for its rows with 437 core-minutes in its benches, and galvoltwatch_ret's 3092 s with 393 core-minutes; other simulations shared the machine during its first hour, so these run high. In the CI run of commit 4662946, before the variant, the wall time on this machine's 8 cores was 3109 s. Both are over the 30 minutes CI should take, which stands in signoff/pending. The circuit's configuration took 2808 s of it (2567 s for its rows, with 335 core-minutes in its benches, and 242 s for its four planted faults), the set-up with `make cycle` and `make test` about 260 s, and the three drawn blocks' configurations about 40 s together, by the times their items print. The CI run of commit cc5bf79, which changed only documents, gave the same figures in 3090 s, with the verdicts SIGNOFF OPEN for the circuit and SIGNOFF PASS for the three drawn blocks.
 
 | Bench | Runs | Core-minutes | Wall minutes |
 |---|---|---|---|

@@ -51,7 +51,7 @@ galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain
 
 ## Electrical characteristics
 
-Each figure is over the three corners of the specification: tt (typical models, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 1.32 V, 85 C, best-case ones), and over the conditions named. Min and max are the extremes over those corners, and typ is the tt figure. The source column says where a figure comes from: ext. for the whole circuit with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics; sch. for a block's schematic bench; model for the threshold model; flow for the OpenROAD flow; RTL for the logic benches. Every figure comes from the CI run of commit 7edc3a8 (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), except the test-bus switch's rows marked design run, which come from `signoff sim` of its block bench at the three corners on the switch as committed in d3b6c6b, and the rows of the power-cycle, dwell and supply benches, which come from `signoff sim` runs of this revision's circuit (build/v2 and build/v4).
+Each figure is over the three corners of the specification: tt (typical models, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 1.32 V, 85 C, best-case ones), and over the conditions named. Min and max are the extremes over those corners, and typ is the tt figure. The source column says where a figure comes from: ext. for the whole circuit with gvw_ref_core, gvw_ota and gvw_cmp simulated from their extracted layouts (Magic, wiring capacitance) and the other blocks from their schematics; sch. for a block's schematic bench; model for the threshold model; flow for the OpenROAD flow; RTL for the logic benches. Every figure comes from the CI run of commit 381481c (`signoff run signoff/galvoltwatch.toml` in `.ci/run` on a clean clone), except the test-bus switch's rows marked design run, which come from `signoff sim` of its block bench at the three corners on the switch as committed in d3b6c6b.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ Each figure is over the three corners of the specification: tt (typical models, 
 | Release delay | 0 to 1.32 V in 3 ms | 13.26 | 16.46 | 20.47 | us | ext. | release_ramp |
 | Release delay | 1 mV/us, within 40 mV of the rising threshold | 13.26 | 16.47 | 20.47 | us | ext. | release_hold |
 | Release delay after a 0 to 1.32 V ramp in 50 us | 30 samples a corner | 12.94 | 16.24 | 21.10 | us | ext. | powerup |
-| RST_N during power-up | 0 to 1.32 V in 50 us, from VDD = 0.5 V, 30 samples a corner | | 0.035 | 0.048 | % of VDD | ext. | powerup |
+| RST_N during power-up | 0 to 1.32 V in 50 us, from VDD = 0.5 V, 30 samples a corner | | 0.036 | 0.049 | % of VDD | ext. | powerup |
 | RST_N while VDD dwells 100 us at 0.60 to 0.95 V | | | 0.026 | 0.026 | % of VDD | ext. | dwell |
 | RST_N on a power-up after a power-down | 1 us fall from release to 0 V, 5 us there, then the 50 us ramp, from VDD = 0.5 V | | 0.035 | 0.048 | % of VDD | ext. | powercycle |
 | RST_N after a dip to 0.3 V | 1 us fall from release, 2 us at 0.3 V, 1 us return, from VDD = 0.5 V on the return | | 0.13 | 1.22 | % of VDD | ext. | powercycle |
@@ -198,7 +198,7 @@ galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain. Its
 
 ### Electrical characteristics
 
-The corners are tt (typical models, 0.9 V, 27 C), slow (ss, 0.855 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 0.99 V, 85 C, best-case ones). gvw_ref_core_ret, gvw_ota and gvw_cmp are simulated from their extracted layouts and the other blocks from their schematics. Every figure comes from the CI run of commit 7edc3a8 (`signoff run signoff/galvoltwatch_ret.toml`), except the rows of the power-cycle and supply benches, which come from `signoff sim` runs of this revision's circuit (build/v2r).
+The corners are tt (typical models, 0.9 V, 27 C), slow (ss, 0.855 V, -40 C, worst-case rhigh, MIM and HBT) and fast (ff, 0.99 V, 85 C, best-case ones). gvw_ref_core_ret, gvw_ota and gvw_cmp are simulated from their extracted layouts and the other blocks from their schematics. Every figure comes from the CI run of commit 381481c (`signoff run signoff/galvoltwatch_ret.toml`).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -213,7 +213,7 @@ The corners are tt (typical models, 0.9 V, 27 C), slow (ss, 0.855 V, -40 C, wors
 | Release delay | 1 us step from 0 V, from 0.81 V | 23.23 | 34.55 | 52.99 | us | ext. | release_step |
 | Release delay | 0 to 0.99 V in 3 ms | 13.32 | 17.87 | 23.53 | us | ext. | release_ramp |
 | Release delay | 1 mV/us, within 40 mV of the rising threshold | 13.33 | 17.85 | 24.60 | us | ext. | release_hold |
-| RST_N during power-up | 0 to 0.99 V in 50 us, from VDD = 0.5 V, 30 samples a corner at tt and fast (slow: 0.020 to 0.023 in a later run, see the known limits) | | 0.031 | 0.041 | % of VDD | ext. | powerup |
+| RST_N during power-up | 0 to 0.99 V in 50 us, from VDD = 0.5 V, 30 samples a corner | | 0.032 | 0.042 | % of VDD | ext. | powerup |
 | RST_N while VDD dwells 100 us at 0.45 to 0.72 V |  | 0.020 | 0.020 | 0.024 | % of VDD | ext. | dwell |
 | RST_N on a power-up after a power-down | 1 us fall from release to 0 V, 5 us there, then the 0 to 0.99 V ramp in 50 us, from VDD = 0.5 V | | 0.032 | 0.041 | % of VDD | ext. | powercycle |
 | RST_N after a dip to 0.3 V | 1 us fall from release, 2 us at 0.3 V, 1 us return, from VDD = 0.5 V on the return | | 0.10 | 1.33 | % of VDD | ext. | powercycle |
@@ -254,6 +254,6 @@ gvw_ota and gvw_cmp are galvoltwatch's drawn blocks. The top level of both confi
 - The hysteresis on slow supply ramps is about 11 to 12 mV, under the 15 to 25 mV that the threshold bench's 2 mV/us ramps after a dip read.
 - A dip of 2 us at 0.776 V, 17 mV below the typical falling threshold, gives no reset; on the dip's fast edges VREF lags the supply and the threshold falls with it.
 - VREF moves by 11.7 to 23.3 mV during a 1 us fall from 0.9 to 0.72 V (brownout bench). The assert time is met.
-- At the slow corner the release after a 1 us step from 0 V takes 53 us, and the power-up bench of the CI run ended before the release and gave no figure there. Its deck now runs longer, and a later `signoff sim` run of its 30 slow-corner samples (build/lead_pu_mc) gives RST_N at 0.020 to 0.023% of VDD.
+- At the slow corner the release after a 1 us step from 0 V takes 53 us, against the 39 us of our own row, because the release follows the reference's 46 us settling.
 - The falling threshold's spread (sigma of 30 mismatch samples) is over the 7 mV that our own budget sets for the variant.
 - A fast dip whose bottom lies between about 0.40 and 0.50 V gives no reset at the slow corner: RST_N rose to 99% of VDD on the return of 2 us dips to 0.40, 0.45 and 0.50 V with 1 us edges, while dips to 0.35 V and to 0.55 V held it under 1.3% (runs of a copy of the power-cycle deck with the bottom as a parameter, build/v3r_depth). The supply-collapse hold in gvw_rst acts only once the supply is 0.3 to 0.5 V under what it was, and below 0.55 V the comparator and REF_OK are too slow at that corner. galvoltwatch, from its higher supply, held RST_N under 0.12% on dips to 0.45 and 0.55 V (build/v3_depth).

@@ -25,7 +25,7 @@ gvw_rst has a supply-collapse hold that draws its energy from a charge store rat
 
 collapse falls again when the supply has risen to 0.25 to 0.45 V below the store. The latch is set by then. In galvoltwatch_ret at the slow corner it clears once more at about 0.5 V, while REF_OK still carries its old charge, but the timer's bias comes from the reference, which is still starved, so DONE stays low and so does RST_N until REF_OK falls and sets the latch again. In operation collapse is low, M33 and M34 are on and M35 has no gate drive, so the hold costs only leakage.
 
-After the fix (`signoff sim` on the final tree, build/v2 and build/v2r):
+After the fix (`signoff sim` on the final tree, build/v2 and build/v2r, and the same figures in the CI run of commit 381481c):
 
 | Row | tt | slow | fast |
 |---|---|---|---|
