@@ -23,7 +23,7 @@ gvw_rst has a supply-collapse hold that draws its energy from a charge store rat
 - M35, with its source and well on the store and its gate on VDD, turns on once VDD is 0.3 to 0.5 V under the store and pulls collapse up to it. M36 holds collapse low in operation. When collapse rises it also turns M33 and M34 off, so the store holds.
 - collapse drives M37, which takes q_n low and sets the latch, and M38, which takes RST_N low. Both are NMOS whose gate sits near the store's 0.8 to 1.0 V while the supply is at 0 to 0.5 V, so they overcome the latch's PMOS at any supply the logic meets.
 
-collapse falls again when the supply has risen to 0.25 to 0.45 V below the store. The latch is set by then. In galvoltwatch_ret at the slow corner it clears once more at about 0.5 V, while REF_OK still carries its old charge, but the timer's bias comes from the reference, which is still starved, so DONE stays low and so does RST_N until REF_OK falls and sets the latch again. In operation collapse is low, M33 and M34 are on and M35 has no gate drive, so the hold costs only leakage.
+collapse falls again when the supply has risen to 0.25 to 0.45 V below the store. These levels, and the lag of the store, come from a block deck of the hold alone at the three corners, outside the project. The latch is set by then. In galvoltwatch_ret at the slow corner it clears once more at about 0.5 V, while REF_OK still carries its old charge, but the timer's bias comes from the reference, which is still starved, so DONE stays low and so does RST_N until REF_OK falls and sets the latch again. In operation collapse is low, M33 and M34 are on and M35 has no gate drive, so the hold costs only leakage.
 
 After the fix (`signoff sim` on the final tree, build/v2 and build/v2r, and the same figures in the CI run of commit 381481c):
 
