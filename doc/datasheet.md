@@ -172,7 +172,7 @@ The sequencer's core is set by the platform's power grid, whose top-metal straps
 
 ## Known limits
 
-- Supply edges: switched on from 0 V, RST_N stays under 10% of VDD from VDD = 0.5 V on edges of 20 ns and longer at every corner: on a 20 ns edge 6.19% (tt), 4.68% (slow) and 7.73% (fast), and 5.81, 4.32 and 7.23% for galvoltwatch_ret (client_edge bench, `signoff sim` runs build/v3_edge, build/v5_edge and build/v5r_edge of this revision; doc/client_testbench.md). The synchroniser of the kit's flops behind RST_N reads 60 to 64% of VDD on every edge at the slow corner and -40 C, whatever RST_N does, because its flops cannot be cleared at 0.5 V.
+- Supply edges: switched on from 0 V, RST_N stays under 10% of VDD from VDD = 0.5 V on edges of 20 ns and longer at every corner: on a 20 ns edge 6.19% (tt), 4.68% (slow) and 7.73% (fast), and 5.81, 4.32 and 7.23% for galvoltwatch_ret (client_edge bench, extracted core and schematic blocks, `signoff sim` runs build/v3_edge, build/v5_edge and build/v5r_edge of this revision; doc/client_testbench.md). The synchroniser of the kit's flops behind RST_N reads 60 to 64% of VDD on every edge at the slow corner and -40 C, whatever RST_N does, because its flops cannot be cleared at 0.5 V.
 - The falling threshold's spread is 8.98 to 10.24 mV (sigma of 30 mismatch samples a corner), over the 10 mV that our own budget allows at the fast corner, though every sample lies inside the 1.00 to 1.09 V window and the fast corner's mean is within 0.4 mV of the typical corner's. The model's Monte Carlo yield is 99.999% at every corner.
 - The supply current after release reaches 4.23 uA at the fast corner's own 1.32 V and 85 C, over the 4 uA of the typical and locked figure at 1.2 V and 27 C. A supply budget must allow for it.
 - During a 1 us fall from 1.2 to 0.95 V VREF moves by 8.0 to 12.2 mV, against the 5 mV of our brown-out budget. The assert time is met.
@@ -256,4 +256,4 @@ gvw_ota and gvw_cmp are galvoltwatch's drawn blocks. The top level of both confi
 - VREF moves by 11.7 to 23.3 mV during a 1 us fall from 0.9 to 0.72 V (brownout bench). The assert time is met.
 - At the slow corner the release after a 1 us step from 0 V takes 53 us, against the 39 us of our own row, because the release follows the reference's 46 us settling.
 - The falling threshold's spread (sigma of 30 mismatch samples) is over the 7 mV that our own budget sets for the variant.
-- A fast dip whose bottom lies between about 0.40 and 0.50 V gives no reset at the slow corner: RST_N rose to 99% of VDD on the return of 2 us dips to 0.40, 0.45 and 0.50 V with 1 us edges, while dips to 0.35 V and to 0.55 V held it under 1.3% (runs of a copy of the power-cycle deck with the bottom as a parameter, build/v3r_depth). The supply-collapse hold in gvw_rst acts only once the supply is 0.3 to 0.5 V under what it was, and below 0.55 V the comparator and REF_OK are too slow at that corner. galvoltwatch, from its higher supply, held RST_N under 0.12% on dips to 0.45 and 0.55 V (build/v3_depth).
+- A fast dip whose bottom lies between about 0.40 and 0.50 V gives no reset at the slow corner: RST_N rose to 99% of VDD on the return of 2 us dips to 0.40, 0.45 and 0.50 V with 1 us edges, while dips to 0.35 V and to 0.55 V held it under 1.3% (extracted core and schematic blocks, `signoff sim` runs of a copy of the power-cycle deck with the bottom as a parameter, build/v3r_depth). The supply-collapse hold in gvw_rst acts only once the supply is 0.3 to 0.5 V under what it was, and below 0.55 V the comparator and REF_OK are too slow at that corner. galvoltwatch, from its higher supply, held RST_N under 0.12% on dips to 0.45 and 0.55 V (build/v3_depth).

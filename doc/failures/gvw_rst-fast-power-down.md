@@ -4,7 +4,7 @@
 
 A supply that falls in 1 us goes below what the logic needs before the comparator or the start-up block's REF_OK detector has turned, so the reset latch in gvw_rst was never set on the way down. Its nodes kept the released state as charge: q at 0 V, and q_n, DONE, RUN, ok, CMP_OK, REF_OK and RST_N at 0.16 to 0.24 V over a supply at 0 V, still there after 5 us at the slow corner and -40 C. When the supply returned, the PMOS pull-ups took those nodes up with VDD, the latch re-formed released, and M31 drove RST_N to VDD until REF_OK fell at 0.58 V.
 
-The powercycle bench shows it on the circuit of commit ec5f354 (`signoff sim`, build/pc_base2 and build/pc_ret_base):
+The powercycle bench shows it on the circuit of commit ec5f354 (`signoff sim` with the drawn cores extracted and the other blocks from their schematics, build/pc_base2 and build/pc_ret_base):
 
 | Row | tt | slow | fast |
 |---|---|---|---|
