@@ -1,5 +1,6 @@
 galvoltwatch reset after a fast power-down and a deep dip
 .include spice/galvoltwatch.spice
+.include benches/ref_settle.spice
 .include benches/dut.spice
 
 * SUPPLY

@@ -2,6 +2,7 @@ galvoltwatch power-up ramp, 0 to the top of the supply range in 50 us
 * The supply rises at that slope ({vtop} in 50 us) to the corner's supply {vdd}
 * and stays there: at the fast corner this is the ramp to {vtop} itself.
 .include spice/galvoltwatch.spice
+.include benches/ref_settle.spice
 .include benches/dut.spice
 
 * SUPPLY
@@ -10,7 +11,8 @@ rsupply supply vdd 10
 
 .csparam released = {0.9*vdd}
 * The release comes after the reference's start-up allowance (ref_settle, from
-* the top level) and a full release delay, so the run may last that long.
+* benches/ref_settle.spice) and a full release delay, so the run may last that
+* long.
 .csparam t_end = {60u + ref_settle}
 
 .control

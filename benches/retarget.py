@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write galvoltwatch_ret copies of the whole-circuit decks, with the variant's top level in place of galvoltwatch's."""
+"""Write galvoltwatch_ret copies of the whole-circuit decks, with the variant's top level and start-up allowance in place of galvoltwatch's."""
 
 import argparse
 import re
@@ -8,6 +8,7 @@ from pathlib import Path
 SWAPS = [
     (re.compile(r"^(\.include\s+)spice/galvoltwatch\.spice\s*$", re.M), r"\1spice/galvoltwatch_ret.spice"),
     (re.compile(r"^(\.include\s+)benches/dut\.spice\s*$", re.M), r"\1benches/dut_ret.spice"),
+    (re.compile(r"^(\.include\s+)benches/ref_settle\.spice\s*$", re.M), r"\1benches/ref_settle_ret.spice"),
     (re.compile(r"^(xdut\s.*\s)galvoltwatch\s*$", re.M), r"\1galvoltwatch_ret"),
 ]
 

@@ -1,5 +1,6 @@
 galvoltwatch falling and rising thresholds at trim code 4
 .include spice/galvoltwatch.spice
+.include benches/ref_settle.spice
 .include benches/dut.spice
 
 * SWEEP LEVELS
@@ -24,7 +25,7 @@ galvoltwatch falling and rising thresholds at trim code 4
 
 * SUPPLY
 * A power-up from 0 V to {vtop} in 20 us, held there for the reference's
-* start-up allowance ref_settle, which the top level gives (20 us for
+* start-up allowance ref_settle, from benches/ref_settle.spice (20 us for
 * galvoltwatch, whose CMP_OK last rises at 19 us (tt) and 25 us (slow)), so a
 * part whose thresholds lie anywhere in the supply range is released before the
 * falling sweep starts. The sweeps

@@ -1,5 +1,6 @@
 galvoltwatch hysteresis at a trim code
 .include spice/galvoltwatch.spice
+.include benches/ref_settle.spice
 .param code = 4
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
@@ -19,9 +20,9 @@ cwire rst_n 0 20f
 
 * SUPPLY
 * Settled at the corner's supply for the reference's start-up allowance
-* (ref_settle, given by the top level), then 2 mV/us from 30 mV above the code's
-* nominal falling threshold to 30 mV below it, and back up to 70 mV above it
-* (0.12 and 0.28 of the span).
+* (ref_settle, from benches/ref_settle.spice), then 2 mV/us from 30 mV above
+* the code's nominal falling threshold to 30 mV below it, and back up to 70 mV
+* above it (0.12 and 0.28 of the span).
 .param t0 = {ref_settle + 7u}
 .csparam t_down = {t0 + 3u}
 .csparam t_up = {t0 + 36u}

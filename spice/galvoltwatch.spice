@@ -1,10 +1,4 @@
 * galvoltwatch top level
-* REFERENCE START-UP ALLOWANCE
-* The reference settles within 1% in 20 us of a supply step (startup bench,
-* slow corner 19.1 us); whole-circuit benches hold the supply this long after
-* power-up before they sweep it.
-.param ref_settle = 20u
-
 .subckt galvoltwatch VDD VSS RST_N TRIM0 TRIM1 TRIM2 ST CLK PASS FAIL ATB
 
 * SUPPLY DECOUPLING

@@ -1,10 +1,4 @@
 * galvoltwatch_ret top level
-* REFERENCE START-UP ALLOWANCE
-* The reference settles within 1% in 32 to 54 us of a supply step (startup
-* bench); whole-circuit benches hold the supply this long after power-up before
-* they sweep it.
-.param ref_settle = 70u
-
 .subckt galvoltwatch_ret VDD VSS RST_N TRIM0 TRIM1 TRIM2 ST CLK PASS FAIL ATB
 
 * SUPPLY DECOUPLING
