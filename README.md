@@ -1,6 +1,6 @@
 # galvoltwatch
 
-galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio on IHP SG13G2, designed at transistor level. It holds RST_N low while the supply it runs from is below a falling threshold of 1.045 V (trim code 4), and releases it about 16 us after the supply has risen above a rising threshold about 30 mV higher. A Banba reference on 32 and 256 npn13G2 units and its five-transistor error OTA make VREF = 0.50 V, an rhigh divider with eight trim taps feeds a two-stage comparator, and a reset latch with a starved MIM ramp, compared against an rppd trip level, sets the release delay. It draws 2.7 uA at 1.2 V and 27 C.
+galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain of a low-power radio on IHP SG13G2, designed at transistor level. It holds RST_N low while the supply it runs from is below a falling threshold of 1.045 V (trim code 4), and releases it about 16 us after the supply has risen above a rising threshold 23 mV higher on a slowly moving supply and 26 to 30 mV higher on 2 mV/us ramps. A Banba reference on 32 and 256 npn13G2 units and its five-transistor error OTA make VREF = 0.50 V, an rhigh divider with eight trim taps feeds a two-stage comparator, and a reset latch with a starved MIM ramp, compared against an rppd trip level, sets the release delay. It draws 2.7 uA at 1.2 V and 27 C.
 
 In this revision the reference core, the error OTA and the comparator are drawn in KLayout, pass DRC and LVS, and are simulated from their extracted layouts in every row of the whole circuit, and every leaf schematic is drawn with wires (doc/schematics.md). The self-test is built: the sequencer gvw_seq in SystemVerilog runs in ngspice through d_cosim from its Verilator build, steps the comparator across two test taps with the system held in reset, and puts VREF on ATB through the T-switch gvw_atb. A Python model of the threshold (doc/model.md) takes its parameters and its spread from block simulations at each corner. The datasheet is doc/datasheet.md. The threshold holds the window in every mismatch sample at every corner, and the fast corner's threshold now sits within 0.3 mV of the typical corner's at every temperature. Its spread at the fast corner, 10.24 mV in the CI run of commit 381481c, is still over the 10 mV that our own rows allow, and the supply current at the fast corner's own 1.32 V and 85 C is 4.23 uA against 4 uA (signoff/pending).
 
@@ -66,9 +66,9 @@ Every figure of the whole circuit comes from ngspice with gvw_ref_core, gvw_ota 
 |---|---|---|---|---|---|---|
 | Falling threshold, code 4 | 1.00 to 1.09 V | 1.0456 to 1.0463 V | 1.0471 to 1.0505 V | 1.0457 to 1.0461 V | extracted | threshold, -40/27/85 C |
 | Rising threshold, code 4 | at most 1.13 V | 1.0748 V | 1.0799 V | 1.0742 V | extracted | threshold, -40/27/85 C |
-| Hysteresis, code 4 | 20 to 40 mV | 28.6 to 28.9 mV | 29.3 to 30.4 mV | 26.5 to 28.1 mV | extracted | threshold, -40/27/85 C |
-| Hysteresis, codes 0, 4 and 7 (own row) | 20 to 40 mV | 24.9 to 31.6 mV | 26.5 to 33.2 mV | 23.0 to 29.5 mV | extracted | trim_hyst |
-| Assert time, 1.2 to 0.95 V in 1 us | at most 2 us | 1.20 us | 1.22 us | 1.20 us | extracted | brownout |
+| Hysteresis, code 4, 2 mV/us ramps | 20 to 40 mV | 28.6 to 28.9 mV | 29.3 to 30.4 mV | 26.5 to 28.1 mV | extracted | threshold, -40/27/85 C |
+| Hysteresis, codes 0, 4 and 7, 2 mV/us ramps (own row) | 20 to 40 mV | 24.9 to 31.6 mV | 26.5 to 33.2 mV | 23.0 to 29.5 mV | extracted | trim_hyst |
+| Assert time, 1 us fall from the corner's supply (1.2, 1.14 and 1.32 V) to 0.95 V | at most 2 us | 1.20 us | 1.22 us | 1.20 us | extracted | brownout |
 | Release delay, 10 mV/us crossing | 10 to 40 us | 16.38 us | 20.32 us | 13.30 us | extracted | release |
 | Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 27.77 us | 37.90 us | 22.44 us | extracted | release_step |
 | Release delay, 3 ms ramp (own row) | 11 to 39 us | 16.46 us | 20.47 us | 13.26 us | extracted | release_ramp |
@@ -123,7 +123,7 @@ The plot shows the cycle bench at the typical corner (doc/plot_cycle.py, run by 
 
 ## galvoltwatch_ret, the 0.9 V retention variant
 
-galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain, 0.855 to 0.99 V in operation, with the same pins, sequencer, self-test and model. It holds RST_N low below a falling threshold of 0.79 V (trim code 4, about 10.5 mV a code) and releases it about 18 us after the supply has risen above a rising threshold about 20 mV higher. Its top level is spice/galvoltwatch_ret.spice, and its configuration signoff/galvoltwatch_ret.toml runs galvoltwatch's whole-circuit decks on it through copies that benches/retarget.py makes with its top level (`make netlist`).
+galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain, 0.855 to 0.99 V in operation, with the same pins, sequencer, self-test and model. It holds RST_N low below a falling threshold of 0.79 V (trim code 4, about 10.5 mV a code) and releases it about 18 us after the supply has risen above a rising threshold 6.3 mV higher on a slowly moving supply and 16 to 24 mV higher on 2 mV/us ramps after a dip. Its top level is spice/galvoltwatch_ret.spice, and its configuration signoff/galvoltwatch_ret.toml runs galvoltwatch's whole-circuit decks on it through copies that benches/retarget.py makes with its top level (`make netlist`).
 
 | Block | In galvoltwatch_ret | Why |
 |---|---|---|
@@ -140,9 +140,9 @@ galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain, 0.8
 |---|---|---|---|---|---|---|
 | Falling threshold, code 4 | 0.755 to 0.825 V | 0.7910 to 0.7930 V | 0.7899 to 0.7937 V | 0.7929 to 0.7993 V | extracted core | threshold, -40/27/85 C |
 | Rising threshold, code 4 | at most 0.85 V | 0.8104 to 0.8118 V | 0.8132 to 0.8147 V | 0.8103 to 0.8152 V | extracted core | threshold, -40/27/85 C |
-| Hysteresis, code 4 | 15 to 25 mV | 18.6 to 19.4 mV | 21.0 to 24.0 mV | 15.9 to 17.4 mV | extracted core | threshold, -40/27/85 C |
-| Hysteresis, codes 0, 4 and 7 (own row) | 15 to 25 mV | 16.1 to 20.5 mV | 19.3 to 20.7 mV | 15.7 to 21.9 mV | extracted core | trim_hyst |
-| Assert time, 0.9 to 0.72 V in 1 us | at most 2 us | 1.42 us | 1.53 us | 1.36 us | extracted core | brownout |
+| Hysteresis, code 4, 2 mV/us ramps after a dip to 0.72 V | 15 to 25 mV | 18.6 to 19.4 mV | 21.0 to 24.0 mV | 15.9 to 17.4 mV | extracted core | threshold, -40/27/85 C |
+| Hysteresis, codes 0, 4 and 7, 2 mV/us ramps from the corner's supply (own row) | 15 to 25 mV | 16.1 to 20.5 mV | 19.3 to 20.7 mV | 15.7 to 21.9 mV | extracted core | trim_hyst |
+| Assert time, 1 us fall from the corner's supply (0.9, 0.855 and 0.99 V) to 0.72 V | at most 2 us | 1.42 us | 1.53 us | 1.36 us | extracted core | brownout |
 | Release delay, 10 mV/us crossing | 10 to 40 us | 18.46 us | 28.69 us | 13.29 us | extracted core | release |
 | Release delay, 1 us step from 0 V (own row) | 11 to 39 us | 34.55 us | **52.99 us** | 23.23 us | extracted core | release_step |
 | Release delay, 3 ms ramp (own row) | 11 to 39 us | 17.87 us | 23.53 us | 13.32 us | extracted core | release_ramp |
@@ -169,11 +169,11 @@ galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain, 0.8
 | Threshold noise, an estimate from .noise (stretch) | at most 1 mV | **1.12 mV** | **1.16 mV** | **1.07 mV** | model | model |
 | Model yield in the window (stretch) | at least 99.9% | **99.648%** | **99.589%** | **98.474%** | model | model |
 
-The figures come from the CI run of commit 381481c (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch_ret.toml`), at the variant's corners: tt (0.9 V, 27 C), slow (ss, 0.855 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 0.99 V, 85 C, the best-case ones). "extracted core" means gvw_ref_core_ret, gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks from their schematics. Figures in bold are missed. The missed rows stand in signoff/pending, except the two stretch rows, which gate nothing. The variant's reference settles more slowly than galvoltwatch's, so the threshold, trim and headroom benches hold the supply for the start-up allowance that its top level gives (ref_settle, 70 us) before they measure. Its review cases V1 to V5 and the runs that cover them are in doc/design_review.rst.
+The figures come from the CI run of commit 381481c (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch_ret.toml`), at the variant's corners: tt (0.9 V, 27 C), slow (ss, 0.855 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 0.99 V, 85 C, the best-case ones). "extracted core" means gvw_ref_core_ret, gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks from their schematics. Figures in bold are missed. The missed rows stand in signoff/pending, except the two stretch rows, which gate nothing. The variant's reference settles more slowly than galvoltwatch's, so the threshold, trim and headroom benches hold the supply for its reference's start-up allowance (ref_settle, 70 us, a bench parameter in benches/ref_settle_ret.spice, not in the product netlist) before they measure. Its review cases V1 to V5 and the runs that cover them are in doc/design_review.rst.
 
 The drawn core's own configuration, signoff/gvw_ref_core_ret.toml, passes DRC, LVS and its row on the extracted block alone in the same CI run (SIGNOFF PASS), with an area of 89,282 um2 (378.8 x 235.7 um).
 
-The power-up deck runs to 60 us plus the top level's start-up allowance (80 us for galvoltwatch, 130 us for the variant), since the variant releases at 86.8 us at the slow corner. The release after a 1 us step takes 53 us at the slow corner against 39 us, because the release delay follows the reference's 46 us settling.
+The power-up deck runs to 60 us plus the benches' start-up allowance (80 us for galvoltwatch, 130 us for the variant), since the variant releases at 86.8 us at the slow corner. The release after a 1 us step takes 53 us at the slow corner against 39 us, because the release delay follows the reference's 46 us settling. A slowly moving supply sees 6.3 mV of hysteresis at code 4, R_HYS's share alone (gvw_divider_ret's block bench, doc/block_reuse.md), under the 15 mV of the hysteresis row, which the threshold bench reads on 2 mV/us ramps after a dip; the datasheet lists it under its known limits.
 
 ## Running it
 
@@ -263,7 +263,7 @@ The design departs from the architecture where a bench showed the plan wrong:
 - gvw_rst carries a supply-collapse hold. A 1 pF store, charged to VDD through two long PMOS, feeds a PMOS whose gate is on VDD. Once the supply falls 0.3 to 0.5 V under the store, that PMOS raises the node collapse to the store's level, and two NMOS on it set the reset latch and pull RST_N low. Without it a 1 us power-down left the latch released as charge on its nodes, and at the slow corner the next power-up, or the return from a dip to 0.3 V, brought RST_N up with VDD (R34).
 - The OTA pair is a long channel (3.5/40 um, four 3.5/10 um NMOS in series, since the kit's models hold up to 10 um a device) rather than a medium-channel device. Its threshold near 0.2 V keeps its source low enough for the headroom rows at 0.95 V. A larger pair costs the loop its phase margin (R18).
 - The bipolar array is 32 and 256 units in a 16 x 18 grid, not 16 and 128, which cuts its share of the threshold's spread from 7.8 to 5.0 mV. The units then run at 3.5 nA, so G = R2/R1 is 9.33 and the VA capacitor is 1.0 pF (R18).
-- R_HYS is 58 kOhm, which gives about 30 mV of hysteresis with the comparator's and VREF's own parts (R21).
+- R_HYS is 58 kOhm. The comparator has no hysteresis of its own, so a slowly moving supply sees R_HYS's share alone, 22.7 to 22.9 mV at code 4 (gvw_divider's block bench at tt, slow and fast, `make blocks` on commit 1436e0b, doc/block_benches.md), and the comparator's delay, with a little of VREF's move, adds the rest of the 26.5 to 30.4 mV that the threshold bench reads on its 2 mV/us ramps (R21).
 - The release timer compares its MIM ramp with the voltage on an rppd string fed from a copy of the same current, so the count is 8 R C and follows neither rhigh nor VDD. A Schmitt trigger squares the comparator's output into DONE. In the first cut the ramp ran straight into a Schmitt trigger, whose trip followed VDD, and the count moved by a factor of 3.2 between the fast and slow corners (R20).
 - Self-heating is off in every npn13G2 of the schematics (about 22 uK at 3.5 nA), because its thermal nodes stopped cold runs. The extracted core's units carry no selft, so they simulate with the kit's default self-heating. One threshold run with selft=0 added to them gave the same trips within 10 uV (review case R33).
 - The start-up block's pull-down on VG is two 2/0.13 um NMOS. The first cut's 1/1 um pair, off, leaked 3.5 nA at the fast corner and 85 C, because a long channel has the lower threshold in this kit, and the OTA offset needed to supply it lifted the fast corner's threshold 10 mV above the typical corner's (R29).

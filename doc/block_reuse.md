@@ -5,7 +5,7 @@ galvoltwatch_ret is galvoltwatch re-sized for a 0.9 V retention domain. Its refe
 | Block | In galvoltwatch_ret | Bench that shows it | Run folder |
 |---|---|---|---|
 | gvw_ota | reused, with the caveat below | ota_gain | build/helper_blocks/ret_supply, ret_range |
-| gvw_divider | gvw_divider_ret, new taps for VREF 0.400 V | divider_taps | build/helper_blocks/ret_supply |
+| gvw_divider | gvw_divider_ret, new taps for VREF 0.400 V | divider_taps | build/ret_div_all |
 | gvw_cmp | reused | cmp_trip, cmp_delay | build/helper_blocks/ret_supply, ret_range |
 | gvw_timer | reused | timer_delay | build/helper_blocks/ret_supply, ret_range |
 | gvw_rst | reused | rst_powerup | build/helper_blocks/ret_supply, ret_range |
@@ -65,21 +65,21 @@ The bench holds the inputs at 0.42 V and OUT at VDD - 0.42 V with 0.15 uA of bia
 
 ## gvw_divider_ret
 
-xschem/divider_string.py writes both dividers from one set of functions, with the variant's constants under `--variant ret`. The string is 3.2 MOhm of 1 um rhigh. The code-4 tap is set for 0.790 V at VREF = 0.400 V, the codes are 10.5 mV apart, and R_HYS (58.5 kOhm) gives 14.5 mV of hysteresis. The threshold bench splits galvoltwatch's 28.65 mV at tt into 22.84 mV from R_HYS and 5.8 mV from the comparator and VREF's move (build/helper_blocks/base_threshold and base_divider_taps). Scaled to the variant's tap ratio that share is about 5.5 mV, which puts the whole circuit near 20 mV. The test taps keep galvoltwatch's margins scaled by 0.9/1.2: TLO reads low up to 1.16 V against the 1.05 V it must pass, and THI reads high down to 0.66 V against 0.73 V. The string draws 0.28 uA at 0.9 V and 27 C.
+xschem/divider_string.py writes both dividers from one set of functions, with the variant's constants under `--variant ret`. The string is 3.2 MOhm of 1 um rhigh. The code-4 tap is set for 0.790 V at VREF = 0.400 V, the codes are 10.5 mV apart, and R_HYS (26.1 kOhm at tt) gives 6.3 mV of hysteresis at code 4, all that a slowly moving supply sees, since the comparator has none of its own. The threshold bench splits galvoltwatch's 28.65 mV at tt into 22.84 mV from R_HYS and 5.8 mV from the comparator and VREF's move (build/helper_blocks/base_threshold and base_divider_taps). In the variant that share is larger on the threshold bench's 2 mV/us ramps after a dip, because its slower reference lags the supply and recovers from the dip (failure note on the variant's hysteresis), so R_HYS is set for 6.4 mV and the whole circuit reads 15.9 to 24.0 mV there (datasheet). The test taps keep galvoltwatch's margins scaled by 0.9/1.2: TLO reads low up to 1.16 V against the 1.05 V it must pass, and THI reads high down to 0.66 V against 0.73 V. The string draws 0.28 uA at 0.9 V and 27 C.
 
 | Figure | tt | slow | fast | slow_hot | fast_low | fast_wcs | slow_bcs |
 |---|---|---|---|---|---|---|---|
 | Falling trip, code 0 to code 7 (V) | 0.748 to 0.822 | 0.748 to 0.822 | 0.748 to 0.822 | 0.748 to 0.822 | 0.748 to 0.822 | 0.748 to 0.822 | 0.748 to 0.822 |
 | Falling trip at code 4 (V) | 0.7902 | 0.7902 | 0.7901 | 0.7901 | 0.7901 | 0.7900 | 0.7902 |
-| Hysteresis at code 4 from R_HYS alone (mV) | 14.50 | 14.51 | 14.44 | 14.48 | 14.44 | 14.48 | 14.45 |
-| Hysteresis at codes 0 and 7 (mV) | 12.2, 16.3 | 12.2, 16.4 | 12.2, 16.3 | 12.2, 16.3 | 12.2, 16.3 | 12.2, 16.3 | 12.1, 16.3 |
-| TLO trip, HYS low and high (V) | 1.160, 1.202 | 1.160, 1.203 | 1.160, 1.202 | 1.160, 1.202 | 1.160, 1.202 | 1.160, 1.202 | 1.160, 1.202 |
-| THI trip, HYS low and high (V) | 0.660, 0.668 | 0.660, 0.668 | 0.660, 0.668 | 0.660, 0.668 | 0.660, 0.668 | 0.660, 0.668 | 0.660, 0.668 |
+| Hysteresis at code 4 from R_HYS alone (mV) | 6.30 | 6.31 | 6.26 | 6.28 | 6.26 | 6.31 | 6.24 |
+| Hysteresis at codes 0 and 7 (mV) | 5.3, 7.1 | 5.3, 7.1 | 5.3, 7.0 | 5.3, 7.1 | 5.3, 7.0 | 5.3, 7.1 | 5.2, 7.0 |
+| TLO trip, HYS low and high (V) | 1.160, 1.178 | 1.160, 1.179 | 1.160, 1.178 | 1.160, 1.178 | 1.160, 1.178 | 1.160, 1.178 | 1.160, 1.178 |
+| THI trip, HYS low and high (V) | 0.660, 0.664 | 0.660, 0.664 | 0.660, 0.664 | 0.660, 0.664 | 0.660, 0.664 | 0.660, 0.664 | 0.660, 0.664 |
 | String current at 0.9 V (uA) | 0.282 | 0.194 | 0.450 | 0.258 | 0.450 | 0.280 | 0.321 |
 | HYS switch on-resistance at 0.72 V (Ohm) | 604 | 945 | 439 | 771 | 439 | 424 | 945 |
 | Tap lag during the 0.9 to 0.72 V fall (us) | 0.21 | 0.32 | 0.14 | 0.23 | 0.14 | 0.23 | 0.20 |
 
-The HYS switch is twice galvoltwatch's width to stay under 1 kOhm at 0.72 V, about 1.1% of R_HYS at the slow corner. The mux devices are four times galvoltwatch's width, because at 0.5 um they let the tap lag the supply fall by 0.52 us at the slow corner (the note on the divider's tap lag). The whole circuit's hysteresis, with the comparator's share, is for the threshold bench of galvoltwatch_ret to confirm.
+The table is from `signoff sim crossings/galvoltwatch_ret.toml divider_taps` at the seven corners on the divider as committed (build/ret_div_all). The HYS switch is twice galvoltwatch's width to stay under 1 kOhm at 0.72 V, 2.5% of R_HYS (38.0 kOhm) at the slow corner. The mux devices are four times galvoltwatch's width, because at 0.5 um they let the tap lag the supply fall by 0.52 us at the slow corner (the note on the divider's tap lag). The whole circuit's hysteresis on ramps is the threshold bench's row of galvoltwatch_ret.
 
 ## gvw_atb_ret
 

@@ -5,7 +5,7 @@ galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain
 ## Features
 
 - Falling threshold 1.045 V at trim code 4, trimmable in eight codes of about 14 mV.
-- About 30 mV of hysteresis, and a release delay of 13 to 21 us after the supply crosses the rising threshold (22 to 38 us after a 1 us step from 0 V, while the reference settles).
+- 26.5 to 30.4 mV of hysteresis on 2 mV/us supply ramps, of which a slowly moving supply sees R_HYS's share alone, 22.7 to 22.9 mV (gvw_divider's block bench, `make blocks` on commit 1436e0b); the comparator's delay, with a little of VREF's move, adds the rest on the ramps. A release delay of 13 to 21 us after the supply crosses the rising threshold (22 to 38 us after a 1 us step from 0 V, while the reference settles).
 - RST_N held under 0.05% of VDD from VDD = 0.5 V on a 50 us ramp, from cold or after a 1 us power-down.
 - 2.6 uA at 1.2 V and 27 C, and at most 4.2 uA over the operating range, with no clock needed outside the self-test.
 - Self-test with PASS or FAIL 27 cycles after ST, and VREF on ATB for a tester.
@@ -59,11 +59,11 @@ Each figure is over the three corners of the specification: tt (typical models, 
 | Falling threshold, mismatch | code 4, 30 samples a corner | 1.0314 | | 1.0719 | V | ext. | threshold |
 | Falling threshold sigma | 30 samples a corner | 8.98 | 9.51 | 10.24 | mV | ext. | threshold |
 | Rising threshold | code 4, -40, 27 and 85 C | 1.0723 | 1.0742 | 1.0799 | V | ext. | threshold |
-| Hysteresis | code 4, -40, 27 and 85 C | 26.5 | 28.6 | 30.4 | mV | ext. | threshold |
-| Hysteresis | codes 0, 4 and 7 | 23.0 | | 33.2 | mV | ext. | trim_hyst |
+| Hysteresis | code 4, -40, 27 and 85 C, 2 mV/us ramps | 26.5 | 28.6 | 30.4 | mV | ext. | threshold |
+| Hysteresis | codes 0, 4 and 7, 2 mV/us ramps from the corner's supply | 23.0 | | 33.2 | mV | ext. | trim_hyst |
 | Falling threshold, code 0 | | 0.9897 | 0.9897 | 0.9912 | V | ext. | trim_hyst |
 | Falling threshold, code 7 | | 1.0874 | 1.0874 | 1.0892 | V | ext. | trim_hyst |
-| Assert time | 1.2 to 0.95 V in 1 us, to RST_N at 10% of VDD | 1.20 | 1.20 | 1.22 | us | ext. | brownout |
+| Assert time | 1 us fall from the corner's supply (1.2 V tt, 1.14 V slow, 1.32 V fast) to 0.95 V, to RST_N at 10% of VDD | 1.20 | 1.20 | 1.22 | us | ext. | brownout |
 | VREF move during that fall | | 8.0 | 9.3 | 12.2 | mV | ext. | brownout |
 | Release delay | supply crossing the rising threshold at 10 mV/us | 13.30 | 16.38 | 20.32 | us | ext. | release |
 | Release delay | 1 us step from 0 V, from 1.075 V | 22.44 | 27.77 | 37.90 | us | ext. | release_step |
@@ -208,7 +208,7 @@ The corners are tt (typical models, 0.9 V, 27 C), slow (ss, 0.855 V, -40 C, wors
 | Rising threshold | code 4, -40, 27 and 85 C | 0.8103 | 0.8115 | 0.8152 | V | ext. | threshold |
 | Hysteresis | code 4, -40, 27 and 85 C, 2 mV/us ramps after a dip to 0.72 V | 15.9 | 18.6 | 24.0 | mV | ext. | threshold |
 | Hysteresis | codes 0, 4 and 7, 2 mV/us ramps from the corner's supply | 15.7 | 18.5 | 21.9 | mV | ext. | trim_hyst |
-| Assert time | 0.9 to 0.72 V in 1 us, to RST_N at 10% of VDD | 1.36 | 1.42 | 1.53 | us | ext. | brownout |
+| Assert time | 1 us fall from the corner's supply (0.9 V tt, 0.855 V slow, 0.99 V fast) to 0.72 V, to RST_N at 10% of VDD | 1.36 | 1.42 | 1.53 | us | ext. | brownout |
 | Release delay | supply crossing the rising threshold at 10 mV/us | 13.29 | 18.46 | 28.69 | us | ext. | release |
 | Release delay | 1 us step from 0 V, from 0.81 V | 23.23 | 34.55 | 52.99 | us | ext. | release_step |
 | Release delay | 0 to 0.99 V in 3 ms | 13.32 | 17.87 | 23.53 | us | ext. | release_ramp |
@@ -228,7 +228,7 @@ The corners are tt (typical models, 0.9 V, 27 C), slow (ss, 0.855 V, -40 C, wors
 | Model yield in 0.755 to 0.825 V | 100,000 draws a corner | 98.474 | 99.648 | 99.648 | % | model | model |
 | Self-test, ST to PASS | 1 MHz CLK | 26.5 | 26.5 | 26.5 | cycles | ext. | selftest |
 
-The hysteresis depends on how fast the supply moves. On the threshold bench's 2 mV/us ramps, read after a dip to 0.72 V, VREF lags the supply and recovers from the dip, which adds 6 to 12 mV to the 6.4 mV of R_HYS and the comparator's 4 to 6 mV (failure note on the variant's hysteresis). A supply that moves slowly sees about 11 to 12 mV.
+The hysteresis depends on how fast the supply moves. The comparator has no hysteresis of its own, so a supply that moves slowly sees R_HYS's share alone, 6.3 mV at code 4 (6.26 to 6.31 mV at tt, slow and fast on gvw_divider_ret's block bench, a DC sweep with VREF held at 0.40 V, `signoff sim` run build/ret_div_all on the divider as committed; R_HYS is set for 6.4 mV). On the threshold bench's 2 mV/us ramps, read after a dip to 0.72 V, the comparator's delay and VREF's lag behind the supply and its recovery from the dip add the rest of the 15.9 to 24.0 mV (failure note on the variant's hysteresis).
 
 ### Typical curves
 
@@ -251,9 +251,9 @@ gvw_ota and gvw_cmp are galvoltwatch's drawn blocks. The top level of both confi
 ### Known limits
 
 - The reference settles within 1% in 28 to 46 us after a 1 us supply step from 0 V, over the 20 us of the specification (the start-up failure note). The threshold is not valid, and RST_N is held, until it has.
-- The hysteresis on slow supply ramps is about 11 to 12 mV, under the 15 to 25 mV that the threshold bench's 2 mV/us ramps after a dip read.
+- A supply that moves slowly sees 6.3 mV of hysteresis at code 4, R_HYS's share alone, under the 15 mV of the hysteresis row, which the threshold bench reads on 2 mV/us ramps after a dip to 0.72 V.
 - A dip of 2 us at 0.776 V, 17 mV below the typical falling threshold, gives no reset; on the dip's fast edges VREF lags the supply and the threshold falls with it.
-- VREF moves by 11.7 to 23.3 mV during a 1 us fall from 0.9 to 0.72 V (brownout bench). The assert time is met.
+- VREF moves by 11.7 to 23.3 mV during a 1 us fall from the corner's supply to 0.72 V (brownout bench). The assert time is met.
 - At the slow corner the release after a 1 us step from 0 V takes 53 us, against the 39 us of our own row, because the release follows the reference's 46 us settling.
 - The falling threshold's spread (sigma of 30 mismatch samples) is over the 7 mV that our own budget sets for the variant.
 - A fast dip whose bottom lies between about 0.40 and 0.50 V gives no reset at the slow corner: RST_N rose to 99% of VDD on the return of 2 us dips to 0.40, 0.45 and 0.50 V with 1 us edges, while dips to 0.35 V and to 0.55 V held it under 1.3% (extracted core and schematic blocks, `signoff sim` runs of a copy of the power-cycle deck with the bottom as a parameter, build/v3r_depth). The supply-collapse hold in gvw_rst acts only once the supply is 0.3 to 0.5 V under what it was, and below 0.55 V the comparator and REF_OK are too slow at that corner. galvoltwatch, from its higher supply, held RST_N under 0.12% on dips to 0.45 and 0.55 V (build/v3_depth).
