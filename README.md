@@ -169,7 +169,7 @@ galvoltwatch_ret is the same monitor for a 0.9 V always-on retention domain, 0.8
 | Threshold noise, an estimate from .noise (stretch) | at most 1 mV | **1.12 mV** | **1.16 mV** | **1.07 mV** | model | model |
 | Model yield in the window (stretch) | at least 99.9% | **99.648%** | **99.589%** | **98.474%** | model | model |
 
-The figures come from the CI run of commit 381481c (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch_ret.toml`), at the variant's corners: tt (0.9 V, 27 C), slow (ss, 0.855 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 0.99 V, 85 C, the best-case ones). "extracted core" means gvw_ref_core_ret, gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks from their schematics. Figures in bold are missed. The missed rows stand in signoff/pending, except the two stretch rows, which gate nothing. The variant's reference settles more slowly than galvoltwatch's, so the threshold, trim and headroom benches hold the supply for its reference's start-up allowance (ref_settle, 70 us, a bench parameter in benches/ref_settle_ret.spice, not in the product netlist) before they measure. Its review cases V1 to V5 and the runs that cover them are in doc/design_review.rst.
+The figures come from the CI run of commit 381481c (`.ci/run` on a clean clone, `signoff run signoff/galvoltwatch_ret.toml`), at the variant's corners: tt (0.9 V, 27 C), slow (ss, 0.855 V, -40 C, the worst-case rhigh, MIM and HBT models) and fast (ff, 0.99 V, 85 C, the best-case ones). "extracted core" means gvw_ref_core_ret, gvw_ota and gvw_cmp simulated from their extracted layouts and the other blocks from their schematics. Figures in bold are missed. The missed rows stand in signoff/pending, except the two stretch rows, which gate nothing. The variant's reference settles more slowly than galvoltwatch's, so the threshold and trim benches hold the supply for its reference's start-up allowance (ref_settle, 70 us, a bench parameter in benches/ref_settle_ret.spice, not in the product netlist) before they measure, and its headroom deck runs 60 us later than galvoltwatch's. Its review cases V1 to V5 and the runs that cover them are in doc/design_review.rst.
 
 The drawn core's own configuration, signoff/gvw_ref_core_ret.toml, passes DRC, LVS and its row on the extracted block alone in the same CI run (SIGNOFF PASS), with an area of 89,282 um2 (378.8 x 235.7 um).
 

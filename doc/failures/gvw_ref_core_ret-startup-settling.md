@@ -13,4 +13,4 @@ The loop's unity-gain frequency is 29 to 34 kHz, against 41 to 53 kHz in galvolt
 
 ## Status
 
-The row stays open. The threshold, hysteresis and headroom benches hold the supply for the variant's start-up allowance (ref_settle, 70 us, from benches/ref_settle_ret.spice) before they measure. The start-up figures are from the startup bench (signoff sim run build/lead_r2 of the working tree before this revision's commit); the trials were run on a netlist written by a sizing script outside the project.
+The row stays open. The threshold and trim benches hold the supply for the variant's start-up allowance (ref_settle, 70 us, from benches/ref_settle_ret.spice) before they measure, and the variant's headroom deck runs 60 us later than galvoltwatch's. The start-up figures are from the startup bench (signoff sim run build/lead_r2 of the working tree before this revision's commit); the trials were run on a netlist written by a sizing script outside the project.
