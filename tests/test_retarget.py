@@ -33,3 +33,10 @@ def test_deck_without_top_level_fails():
     text = "title\n.include spice/other.spice\nxdut a b galvoltwatch\n"
     with pytest.raises(ValueError, match="does not include"):
         retarget(text, "garbled")
+
+
+def test_allowance_the_swaps_miss_fails():
+    text = (CASES / "retarget_deck.sp").read_text().replace("xsecond", "xdut")
+    text = text.replace(".include benches/ref_settle.spice", ".include ./benches/ref_settle.spice")
+    with pytest.raises(ValueError, match="start-up allowance"):
+        retarget(text, "tests/cases/retarget_deck.sp")

@@ -173,7 +173,7 @@ The figures come from the CI run of commit 381481c (`.ci/run` on a clean clone, 
 
 The drawn core's own configuration, signoff/gvw_ref_core_ret.toml, passes DRC, LVS and its row on the extracted block alone in the same CI run (SIGNOFF PASS), with an area of 89,282 um2 (378.8 x 235.7 um).
 
-The power-up deck runs to 60 us plus the benches' start-up allowance (80 us for galvoltwatch, 130 us for the variant), since the variant releases at 86.8 us at the slow corner. The release after a 1 us step takes 53 us at the slow corner against 39 us, because the release delay follows the reference's 46 us settling. A slowly moving supply sees 6.3 mV of hysteresis at code 4, R_HYS's share alone (gvw_divider_ret's block bench, doc/block_reuse.md), under the 15 mV of the hysteresis row, which the threshold bench reads on 2 mV/us ramps after a dip; the datasheet lists it under its known limits.
+The power-up deck runs to 60 us plus the benches' start-up allowance (80 us for galvoltwatch, 130 us for the variant), since the variant releases at 86.8 us at the slow corner. The release after a 1 us step takes 53 us at the slow corner against 39 us, because the release delay follows the reference's 46 us settling. A slowly moving supply sees 6.3 mV of hysteresis at code 4, R_HYS's share alone (gvw_divider_ret's schematic block bench, doc/block_reuse.md), under the 15 mV of the hysteresis row, which the threshold bench reads on 2 mV/us ramps after a dip; the datasheet lists it under its known limits.
 
 ## Running it
 
@@ -263,7 +263,7 @@ The design departs from the architecture where a bench showed the plan wrong:
 - gvw_rst carries a supply-collapse hold. A 1 pF store, charged to VDD through two long PMOS, feeds a PMOS whose gate is on VDD. Once the supply falls 0.3 to 0.5 V under the store, that PMOS raises the node collapse to the store's level, and two NMOS on it set the reset latch and pull RST_N low. Without it a 1 us power-down left the latch released as charge on its nodes, and at the slow corner the next power-up, or the return from a dip to 0.3 V, brought RST_N up with VDD (R34).
 - The OTA pair is a long channel (3.5/40 um, four 3.5/10 um NMOS in series, since the kit's models hold up to 10 um a device) rather than a medium-channel device. Its threshold near 0.2 V keeps its source low enough for the headroom rows at 0.95 V. A larger pair costs the loop its phase margin (R18).
 - The bipolar array is 32 and 256 units in a 16 x 18 grid, not 16 and 128, which cuts its share of the threshold's spread from 7.8 to 5.0 mV. The units then run at 3.5 nA, so G = R2/R1 is 9.33 and the VA capacitor is 1.0 pF (R18).
-- R_HYS is 58 kOhm. The comparator has no hysteresis of its own, so a slowly moving supply sees R_HYS's share alone, 22.7 to 22.9 mV at code 4 (gvw_divider's block bench at tt, slow and fast, `make blocks` on commit 1436e0b, doc/block_benches.md), and the comparator's delay, with a little of VREF's move, adds the rest of the 26.5 to 30.4 mV that the threshold bench reads on its 2 mV/us ramps (R21).
+- R_HYS is 58 kOhm. The comparator has no hysteresis of its own, so a slowly moving supply sees R_HYS's share alone, 22.7 to 22.9 mV at code 4 (gvw_divider's schematic block bench at tt, slow and fast, `make blocks` on commit 1436e0b, doc/block_benches.md), and the comparator's delay, with a little of VREF's move, adds the rest of the 26.5 to 30.4 mV that the threshold bench reads on its 2 mV/us ramps (R21).
 - The release timer compares its MIM ramp with the voltage on an rppd string fed from a copy of the same current, so the count is 8 R C and follows neither rhigh nor VDD. A Schmitt trigger squares the comparator's output into DONE. In the first cut the ramp ran straight into a Schmitt trigger, whose trip followed VDD, and the count moved by a factor of 3.2 between the fast and slow corners (R20).
 - Self-heating is off in every npn13G2 of the schematics (about 22 uK at 3.5 nA), because its thermal nodes stopped cold runs. The extracted core's units carry no selft, so they simulate with the kit's default self-heating. One threshold run with selft=0 added to them gave the same trips within 10 uV (review case R33).
 - The start-up block's pull-down on VG is two 2/0.13 um NMOS. The first cut's 1/1 um pair, off, leaked 3.5 nA at the fast corner and 85 C, because a long channel has the lower threshold in this kit, and the OTA offset needed to supply it lifted the fast corner's threshold 10 mV above the typical corner's (R29).

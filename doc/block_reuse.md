@@ -79,7 +79,7 @@ xschem/divider_string.py writes both dividers from one set of functions, with th
 | HYS switch on-resistance at 0.72 V (Ohm) | 604 | 945 | 439 | 771 | 439 | 424 | 945 |
 | Tap lag during the 0.9 to 0.72 V fall (us) | 0.21 | 0.32 | 0.14 | 0.23 | 0.14 | 0.23 | 0.20 |
 
-The table is from `signoff sim crossings/galvoltwatch_ret.toml divider_taps` at the seven corners on the divider as committed (build/ret_div_all). The HYS switch is twice galvoltwatch's width to stay under 1 kOhm at 0.72 V, 2.5% of R_HYS (38.0 kOhm) at the slow corner. The mux devices are four times galvoltwatch's width, because at 0.5 um they let the tap lag the supply fall by 0.52 us at the slow corner (the note on the divider's tap lag). The whole circuit's hysteresis on ramps is the threshold bench's row of galvoltwatch_ret.
+The table is from `signoff sim crossings/galvoltwatch_ret.toml divider_taps` at the seven corners on the divider's schematic as committed (build/ret_div_all). The HYS switch is twice galvoltwatch's width to stay under 1 kOhm at 0.72 V, 2.5% of R_HYS (38.0 kOhm) at the slow corner. The mux devices are four times galvoltwatch's width, because at 0.5 um they let the tap lag the supply fall by 0.52 us at the slow corner (the note on the divider's tap lag). The whole circuit's hysteresis on ramps is the threshold bench's row of galvoltwatch_ret.
 
 ## gvw_atb_ret
 

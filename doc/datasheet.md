@@ -5,7 +5,7 @@ galvoltwatch is a brown-out and power-on reset monitor for the 1.2 V core domain
 ## Features
 
 - Falling threshold 1.045 V at trim code 4, trimmable in eight codes of about 14 mV.
-- 26.5 to 30.4 mV of hysteresis on 2 mV/us supply ramps, of which a slowly moving supply sees R_HYS's share alone, 22.7 to 22.9 mV (gvw_divider's block bench, `make blocks` on commit 1436e0b); the comparator's delay, with a little of VREF's move, adds the rest on the ramps. A release delay of 13 to 21 us after the supply crosses the rising threshold (22 to 38 us after a 1 us step from 0 V, while the reference settles).
+- 26.5 to 30.4 mV of hysteresis on 2 mV/us supply ramps, of which a slowly moving supply sees R_HYS's share alone, 22.7 to 22.9 mV (gvw_divider's schematic block bench, `make blocks` on commit 1436e0b); the comparator's delay, with a little of VREF's move, adds the rest on the ramps. A release delay of 13 to 21 us after the supply crosses the rising threshold (22 to 38 us after a 1 us step from 0 V, while the reference settles).
 - RST_N held under 0.05% of VDD from VDD = 0.5 V on a 50 us ramp, from cold or after a 1 us power-down.
 - 2.6 uA at 1.2 V and 27 C, and at most 4.2 uA over the operating range, with no clock needed outside the self-test.
 - Self-test with PASS or FAIL 27 cycles after ST, and VREF on ATB for a tester.
@@ -228,7 +228,7 @@ The corners are tt (typical models, 0.9 V, 27 C), slow (ss, 0.855 V, -40 C, wors
 | Model yield in 0.755 to 0.825 V | 100,000 draws a corner | 98.474 | 99.648 | 99.648 | % | model | model |
 | Self-test, ST to PASS | 1 MHz CLK | 26.5 | 26.5 | 26.5 | cycles | ext. | selftest |
 
-The hysteresis depends on how fast the supply moves. The comparator has no hysteresis of its own, so a supply that moves slowly sees R_HYS's share alone, 6.3 mV at code 4 (6.26 to 6.31 mV at tt, slow and fast on gvw_divider_ret's block bench, a DC sweep with VREF held at 0.40 V, `signoff sim` run build/ret_div_all on the divider as committed; R_HYS is set for 6.4 mV). On the threshold bench's 2 mV/us ramps, read after a dip to 0.72 V, the comparator's delay and VREF's lag behind the supply and its recovery from the dip add the rest of the 15.9 to 24.0 mV (failure note on the variant's hysteresis).
+The hysteresis depends on how fast the supply moves. The comparator has no hysteresis of its own, so a supply that moves slowly sees R_HYS's share alone, 6.3 mV at code 4 (6.26 to 6.31 mV at tt, slow and fast on gvw_divider_ret's schematic block bench, a DC sweep with VREF held at 0.40 V, `signoff sim` run build/ret_div_all on the divider as committed; R_HYS is set for 6.4 mV). On the threshold bench's 2 mV/us ramps, read after a dip to 0.72 V, the comparator's delay and VREF's lag behind the supply and its recovery from the dip add the rest of the 15.9 to 24.0 mV (failure note on the variant's hysteresis).
 
 ### Typical curves
 
